@@ -1,0 +1,21 @@
+* Maksin top level, wiring and estimated wire loads
+.subckt maksin vdd vss clk iref rst tri en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 out
+xclkrx vdd vss clk clk0 clkrx
+xarray vdd vss clk0 vbn vbp iref vcas en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 tri out ref fb tap_array
+xpfd vdd vss rst ref fb up dn pfd
+xcp vdd vss up dn icp rst vc charge_pump
+xvb vdd vss vc iref vbn vbp vcdl_bias
+xcb vdd vss iref vcas icp cell_bias
+xload vdd vss out sum_load
+
+* wire loads: the 33-slice rails, the two equal wires to the detector, the output strap
+cclk0 clk0 vss 5f
+cvbn vbn vss 60f
+cvbp vbp vss 60f
+cvbias iref vss 60f
+cvcas vcas vss 60f
+cref ref vss 30f
+cfb fb vss 30f
+cvc vc vss 5f
+cout out vss 200f
+.ends maksin

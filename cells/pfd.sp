@@ -1,0 +1,55 @@
+* phase-frequency detector with its arming flip-flop
+
+* gates
+.subckt pfd_inv vdd vss a y
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+.ends pfd_inv
+
+.subckt pfd_nand2 vdd vss a b y
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3
+xnb m b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58
+.ends pfd_nand2
+
+.subckt pfd_nand3 vdd vss a b c y
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a m1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.23 as=0.23 pd=1.8 ps=1.8
+xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.23 as=0.44 pd=1.8 ps=3.58
+.ends pfd_nand3
+
+* edge-triggered flip-flop with D tied high and an active-low clear
+.subckt pfd_dff vdd vss clk clrb q
+x1 vdd vss n4 n2 n1 pfd_nand2
+x2 vdd vss n1 clrb clk n2 pfd_nand3
+x3 vdd vss n2 clk n4 n3 pfd_nand3
+x4 vdd vss n3 clrb n4 pfd_nand2
+x5 vdd vss n2 qb q pfd_nand2
+x6 vdd vss q n3 clrb qb pfd_nand3
+.ends pfd_dff
+
+.subckt pfd vdd vss rst ref fb up dn
+
+* ref is tap 0, compared on its falling edge. The pass gate on fb stands in for the
+* inverter on ref, so both clock pins see one stage of delay.
+xiref vdd vss ref refb pfd_inv
+xtgn fb vdd fbd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xtgp fb vss fbd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* arming: released on the first rising edge of tap 0 after rst
+xirst vdd vss rst rstb pfd_inv
+xarm vdd vss ref rstb arm pfd_dff
+
+* detector
+xup vdd vss refb clrb up pfd_dff
+xdn vdd vss fbd clrb dn pfd_dff
+
+* reset when both are set, or while disarmed
+xboth vdd vss up dn both pfd_nand2
+xgate vdd vss both arm clr pfd_nand2
+xclr vdd vss clr clrb pfd_inv
+.ends pfd
