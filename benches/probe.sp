@@ -18,7 +18,7 @@ cvbp vbp 0 60f
 .tran 20p 25n 0 20p
 .control
 set num_threads=1
-foreach v 1.8 1.4 1.2 1.1 1.0 0.9 0.8 0.7 0.6 0.5 0.0
+foreach v 1.8 1.6 1.4 1.2 1.0 0.9 0.8 0.7 0.6 0.5 0.0
   alterparam vcx=$v
   reset
   run

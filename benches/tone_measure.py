@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 LOCK_TOLERANCE = 0.03
-POINTS_PER_PERIOD = 256
+POINTS_PER_PERIOD = 2048
 
 # Node paths from subcircuits come as v(xdut.tap0), so the name may carry
 # a dotted prefix, but only whole names match: v(vout) is not v(out).

@@ -10,10 +10,10 @@ xps sel selb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xns sel selb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * nand of tap and sel gives onb, tap input matched to the odd gate's nor
-xpt onb tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.16 l=0.15 ad=0.34 as=0.34 pd=2.9 ps=2.9
-xpg onb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.16 l=0.15 ad=0.34 as=0.34 pd=2.9 ps=2.9
-xnt onb tap nm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.14
-xng nm sel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.14 ps=2.26
+xpt onb tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xpg onb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xnt onb tap nm vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.09 pd=1.78 ps=0.9
+xng nm sel vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.09 as=0.17 pd=0.9 ps=1.78
 
 * switch driver, same inverter as the odd gate's
 xpo on onb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78

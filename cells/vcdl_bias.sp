@@ -3,7 +3,7 @@
 
 * degenerated converter, about 80 uA at vc = vdd
 xm1 vbp vc s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr1 s1 vss vss sky130_fd_pr__res_high_po w=0.69 l=18 mult=1
+xr1 s1 vss vss sky130_fd_pr__res_high_po w=0.69 l=9 mult=1
 
 * floor current mirrored from the reference, so the longest span tracks the line and not the supply
 xfs f1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
