@@ -27,38 +27,32 @@ cvbp vbp 0 60f
 .save v(xarray.tap0) v(xarray.tap15) v(xarray.tap16) v(xarray.tap32) v(vdd)
 .tran 20p 14n 0 20p
 .control
-let lo = 0
-let hi = 1.98
-let target = 5e-9
 
-* bisection on the rising-edge span
-let step = 0
-while step < 11
-  let vmid = (lo + hi)/2
-  alterparam vcx = $&vmid
+* bisection on the rising-edge span; state in shell variables, which outlive each run's plot
+set lo = 0.4
+set hi = 1.98
+foreach pass 1 2 3 4 5 6 7 8
+  let middle = ($lo + $hi)/2
+  set vmid = "$&middle"
+  alterparam vcx = $vmid
   reset
   run
   meas tran supply find v(vdd) at=1n
   let half = supply/2
   meas tran t0 when v(xarray.tap0)=$&half rise=1
-  let t32 = 0
+  let t32 = 1
   meas tran t32 when v(xarray.tap32)=$&half rise=1
-  let span = t32 - t0
-  if t32 = 0
-    let lo = vmid
+  if t32 - t0 > 5e-9
+    set lo = $vmid
   else
-    if span > target
-      let lo = vmid
-    else
-      let hi = vmid
-    end
+    set hi = $vmid
   end
-  let step = step + 1
 end
 
 * stage 16 at the bias found
-let vlock = (lo + hi)/2
-alterparam vcx = $&vlock
+let middle = ($lo + $hi)/2
+set vlock = "$&middle"
+alterparam vcx = $vlock
 reset
 run
 meas tran supply find v(vdd) at=1n
@@ -72,7 +66,7 @@ meas tran out_fall when v(xarray.tap16)=$&half fall=1
 let rise_delay_ps = (out_rise - in_fall)*1e12
 let fall_delay_ps = (out_fall - in_rise)*1e12
 let line_stage_ps = (t32 - t0)/32*1e12
-let vc_lock_v = vlock
+let vc_lock_v = $vlock
 print rise_delay_ps fall_delay_ps line_stage_ps vc_lock_v
 .endc
 .end

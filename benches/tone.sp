@@ -58,7 +58,7 @@ xdut vdd 0 clk iref rst tri en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en
 cload out 0 1p
 
 .save v(xdut.xarray.tap0) v(xdut.xarray.tap32) v(out) i(vsupply) v(xdut.vc)
-.tran 20p 1300n 0 20p
+.tran 50p 1300n 0 50p
 .control
 run
 set wr_singlescale

@@ -1,0 +1,121 @@
+Maksin loop range and gain
+.include ../cells/tap_slice.sp
+.include ../cells/tap_array.sp
+
+.param vcx=0
+vsupply vdd 0 {vdd}
+vrefsupply refsupply 0 {vdd}
+iref refsupply iref 20u
+
+* vc held by a source that also takes the up current of a charge pump and sees its capacitor
+vvc vc 0 dc {vcx} ac 1
+xcp vdd 0 vdd 0 icp 0 vc charge_pump
+
+* one rising edge, held high long enough for the floor span
+vclk clksource 0 pulse(0 {vdd} 0.4n 100p 100p 29.9n 60n)
+rclk clksource clk 50
+
+xclkrx vdd 0 clk clk0 clkrx
+xarray vdd 0 clk0 vbn vbp iref vcas 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 out ref fb tap_array
+xvb vdd 0 vc iref vbn vbp vcdl_bias
+xcb vdd 0 iref vcas icp cell_bias
+rout out vdd 800
+cvbn vbn 0 60f
+cvbp vbp 0 60f
+
+.save v(xarray.tap0) v(xarray.tap32) v(vdd) i(vvc)
+.tran 20p 30n 0 20p
+.control
+
+* each run makes a new plot, so results are carried in shell variables
+
+* floor current alone, up to six half periods
+run
+meas tran supply find v(vdd) at=1n
+let half = supply/2
+set threshold = "$&half"
+set vtop = "$&supply"
+let lower = supply - 0.05
+set vlower = "$&lower"
+meas tran t0 when v(xarray.tap0)=$threshold rise=1
+meas tran t32 when v(xarray.tap32)=$threshold rise=1
+let span = t32 - t0
+set span_floor = "$&span"
+
+* full starving current, and 50 mV below it
+alterparam vcx = $vtop
+reset
+tran 20p 16.2n 0 20p
+meas tran t0 when v(xarray.tap0)=$threshold rise=1
+meas tran t32 when v(xarray.tap32)=$threshold rise=1
+let span = t32 - t0
+set span_top = "$&span"
+alterparam vcx = $vlower
+reset
+tran 20p 16.2n 0 20p
+meas tran t0 when v(xarray.tap0)=$threshold rise=1
+meas tran t32 when v(xarray.tap32)=$threshold rise=1
+let span = t32 - t0
+set span_lower = "$&span"
+
+* bisection for the locked vc, as in the stage bench
+set lo = 0.4
+set hi = $vtop
+foreach pass 1 2 3 4 5 6 7 8
+  let middle = ($lo + $hi)/2
+  set vmid = "$&middle"
+  alterparam vcx = $vmid
+  reset
+  tran 20p 16.2n 0 20p
+  meas tran t0 when v(xarray.tap0)=$threshold rise=1
+  let t32 = 1
+  meas tran t32 when v(xarray.tap32)=$threshold rise=1
+  if t32 - t0 > 5e-9
+    set lo = $vmid
+  else
+    set hi = $vmid
+  end
+end
+let middle = ($lo + $hi)/2
+set vlock = "$&middle"
+
+* slope about lock from 20 mV either side, and the pump current there
+let above = $vlock + 0.02
+set vabove = "$&above"
+let below = $vlock - 0.02
+set vbelow = "$&below"
+alterparam vcx = $vabove
+reset
+tran 20p 16.2n 0 20p
+meas tran t0 when v(xarray.tap0)=$threshold rise=1
+meas tran t32 when v(xarray.tap32)=$threshold rise=1
+let span = t32 - t0
+set span_above = "$&span"
+alterparam vcx = $vbelow
+reset
+tran 20p 16.2n 0 20p
+meas tran t0 when v(xarray.tap0)=$threshold rise=1
+meas tran t32 when v(xarray.tap32)=$threshold rise=1
+meas tran current avg i(vvc) from=0.2n to=0.4n
+let span = t32 - t0
+set span_below = "$&span"
+set icp = "$&current"
+
+* loop capacitance from the source's current at 1 MHz
+alterparam vcx = $vlock
+reset
+ac lin 1 1e6 1e6
+let cloop = abs(imag(i(vvc)))/(2*pi*1e6)
+
+* K is the share of the span error that one cycle removes
+let iup = abs($icp)
+let span_floor_pct = $span_floor/5e-9*100
+let span_vdd_pct = $span_top/5e-9*100
+let k_start = abs($span_lower - $span_top)/0.05*iup/cloop
+let k_lock = abs($span_below - $span_above)/0.04*iup/cloop
+let vc_lock_v = $vlock
+let icp_ua = iup*1e6
+let cloop_pf = cloop*1e12
+print span_floor_pct span_vdd_pct vc_lock_v icp_ua cloop_pf k_start k_lock
+.endc
+.end
