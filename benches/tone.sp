@@ -1,61 +1,9 @@
 Maksin whole circuit, 130 cycles at 100 MHz
-.include ../cells/tap_slice.sp
-.include ../cells/tap_array.sp
-.include ../cells/maksin.sp
-
-* supply ramp, and the reference from its own source once the supply is up
-vsupply vdd 0 pwl(0 0 5n {vdd})
-vrefsupply refsupply 0 pwl(0 0 5n {vdd})
-iref refsupply iref pwl(0 0 5n 0 6n 20u)
+.include maksin_fixture.sp
 
 * clock: 50 ohm source, 100 ps edges, 50% duty at the midpoint
 vclk clksource 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clksource clk 50
-
-* rst for the first two cycles
-vrst rstsource 0 pwl(0 0 5n {vdd} 20n {vdd} 20.1n 0)
-rrst rstsource rst 1k
-
-* mask 0x0B77DDA0, triangle off
-vhigh high 0 pwl(0 0 5n {vdd})
-rtri tri 0 1k
-ren0 en0 0 1k
-ren1 en1 0 1k
-ren2 en2 0 1k
-ren3 en3 0 1k
-ren4 en4 0 1k
-ren5 en5 high 1k
-ren6 en6 0 1k
-ren7 en7 high 1k
-ren8 en8 high 1k
-ren9 en9 0 1k
-ren10 en10 high 1k
-ren11 en11 high 1k
-ren12 en12 high 1k
-ren13 en13 0 1k
-ren14 en14 high 1k
-ren15 en15 high 1k
-ren16 en16 high 1k
-ren17 en17 high 1k
-ren18 en18 high 1k
-ren19 en19 0 1k
-ren20 en20 high 1k
-ren21 en21 high 1k
-ren22 en22 high 1k
-ren23 en23 0 1k
-ren24 en24 high 1k
-ren25 en25 high 1k
-ren26 en26 0 1k
-ren27 en27 high 1k
-ren28 en28 0 1k
-ren29 en29 0 1k
-ren30 en30 0 1k
-ren31 en31 0 1k
-
-xdut vdd 0 clk iref rst tri en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 out maksin
-
-* receiver input
-cload out 0 1p
 
 .save v(xdut.xarray.tap0) v(xdut.xarray.tap32) v(out) i(vsupply) v(xdut.vc)
 .tran 50p 1300n 0 50p

@@ -44,6 +44,10 @@ xtgp fb vss fbd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xirst vdd vss rst rstb pfd_inv
 xarm vdd vss ref rstb arm pfd_dff
 
+* dummy load on fb for the arming flip-flop's two clock inputs on ref
+xfbload1 vdd vss fb vss vss fbload1 pfd_nand3
+xfbload2 vdd vss vss fb vss fbload2 pfd_nand3
+
 * detector
 xup vdd vss refb clrb up pfd_dff
 xdn vdd vss fbd clrb dn pfd_dff
