@@ -16,7 +16,7 @@ let current_ua = -i(vout)*1e6
 set nominal = "$&current_ua"
 
 * out swept down to the lowest level of triangle mode
-dc vout 0.3 1.6 0.01
+dc vout 0.3 2.0 0.01
 meas dc low find i(vout) at=0.45
 meas dc top find i(vout) at=$mean_level
 let current_ua = $nominal

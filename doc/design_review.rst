@@ -76,7 +76,7 @@ that covers it. Benches named here are in ``benches/`` and run through ``signoff
    * - 10
      - The plan undercounted the transistors and the run time.
      - moderate
-     - The circuit has 765 transistors. One 130-cycle tone run takes 6.5 to 7.5 minutes at a 50 ps
+     - The circuit has 868 transistors. One 130-cycle tone run takes 6.5 to 11 minutes at a 50 ps
        maximum step, and the five corners run side by side.
      - CI wall time in the README
    * - 11

@@ -1,0 +1,107 @@
+# Maksin
+
+Maksin is a 100 MHz sine test-tone source for the built-in self-test of an automotive receiver,
+on SKY130 at 1.8 V (1.62 V to 1.98 V, -40 C to 125 C). It makes the sine by time-to-analog
+synthesis. A line of 32 current-starved inverters is locked by a delay-locked loop to half the
+clock period, so its taps are 156.25 ps apart. Each selected tap steers a 40 uA unit current into
+a poly load, and with the taps chosen at t(n) = asin(y(n)/A)/(2 pi f) the load voltage follows
+a 17-step staircase sine. The 1 pF receiver input and the 800 ohm load smooth the steps. Selecting
+every tap gives a triangle. This release (0.1) is the whole circuit on transistors, judged on
+the schematic.
+
+```
+ clk --[clkrx]--clk0--[dummy]--[slice 0]--tap0--[slice 1]-- ... --[slice 31]--[slice 32]--tap32--[dummy]
+                                   |  stage, tap gate, unit cell  |                 |
+             tap0 --[tap_buffer]--ref                              +---> out <--[sum_load]-- vdd
+            tap32 --[tap_buffer]--fb                                      |
+                                   |                                    1 pF (receiver)
+                    ref, fb --[pfd]-- up, dn --[charge_pump + 1 pF MIM]-- vc --[vcdl_bias]-- vbn, vbp
+ iref (20 uA) --[cell_bias]-- vbias, vcas to every unit cell, icp to the pump, floor current to vcdl_bias
+```
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet) in ngspice 45, from the
+sign-off run `signoff run signoff/maksin.toml` of this release. Typical is tt, 1.8 V, 27 C. The
+corners are ss at 1.62 V and ff at 1.98 V, each at -40 C and 125 C with the passives at the
+matching extreme.
+
+Worst figure over the five corners unless the row is at typical only. "Schematic" means the
+transistor netlists of `cells/` with estimated wire loads; "run" is the bench of that sign-off run.
+
+| Row | Limit | Value | Corner | From | Run |
+|---|---|---|---|---|---|
+| DLL span error (span) | within 3% | -2.72% (-0.17% to -2.72%) | ss_cold | schematic | tone |
+| Lock time (lock_time) | at most 100 cycles | 59 cycles (29 to 59) | ss_cold | schematic | tone |
+| Start span (dll_start) | at most 90% of T/2 | 74.0% | ss_hot | schematic | tone |
+| Span ripple (dll_ripple) | at most 1% | 0.0004% | ss_cold | schematic | tone |
+| Function at typical (function_typical, HD3) | at most -32 dBc | -62.6 dBc | tt | schematic | tone |
+| Fundamental (amplitude) | 180 to 320 mV | 209.7 to 276.0 mV | ff_cold, ss_hot | schematic | tone |
+| HD3 (hd3) | at most -32 dBc | -46.2 dBc | ss_cold | schematic | tone |
+| HD2 (hd2) | at most -26 dBc | -43.7 dBc | ff_cold | schematic | tone |
+| Supply current (supply_current) | at most 2.2 mA | 0.99 mA | tt | schematic | tone |
+| HD3 stretch (hd3_typical_stretch) | at most -40 dBc | -62.6 dBc | tt | schematic | tone |
+| HD2 stretch (hd2_typical_stretch) | at most -35 dBc | -43.7 dBc | tt | schematic | tone |
+| Stage rise spread (stage_rise_mismatch, stretch) | sigma/mean at most 3% | 2.47% | tt, 1.62 V, 30 samples | schematic | stage |
+| Stage fall spread (stage_fall_mismatch, stretch) | sigma/mean at most 3% | 4.29%, missed | tt, 1.62 V, 30 samples | schematic | stage |
+| Cell current spread (cell_current_mismatch, stretch) | sigma/mean at most 1% | 1.46%, missed | tt, 1.62 V, 30 samples | schematic | cell |
+| HD3 yield (hd3_yield) | at least 99% of 1000 draws | pending: the model is not built | | | |
+| Model against transistors (model_hd3) | within 4 dB | pending: the model is not built | | | |
+| Logic bench, reset test, flow (logic_*, flow_*) | 0 failures, 0 violations, slack at least 0 | pending: the controller is not built | | | |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Value | Corner | Run |
+|---|---|---|---|---|
+| Floor span (loop_floor_span) | 130% to 280% of T/2 | 173.9% to 219.6% | ss_hot, ss_cold | loop |
+| Loop gain at lock (loop_gain) | at most 0.5 | 0.17 to 0.48 | ff_cold worst | loop |
+| vc at lock (loop_headroom) | at most 1.27 V | 0.69 V to 0.89 V | ss_cold worst | loop |
+| Pump up against down (pump_match) | within 10% | 3.2% to 6.1% | ff_hot worst | charge_pump |
+| Cell current lost at 0.45 V (cell_headroom) | at most 5% | 0.4% to 2.7% | ss_hot worst | cell |
+
+The stretch rows of the stage fall delay and the cell current are missed. The fall spread comes
+from the nmos starving device (0.75 um2), and the cell figure includes the spread of the bias
+diode that every cell shares. Both are stretch rows and gate nothing; their next step is part of
+the mismatch work of release 0.2.
+
+## Using it
+
+On a fresh machine of this project's kind (Debian with ngspice 45, the sky130A PDK under
+`$PDK_ROOT` and `signoff` on the path):
+
+```
+make tone     # the whole circuit at typical, 130 cycles, prints its figures (about 7 minutes)
+make test     # what CI runs: the measurement tests, then signoff run signoff/maksin.toml
+```
+
+`make blocks` runs the stage, loop, cell and charge-pump benches at typical. `make clock-stop`
+and `make triangle` are runs outside CI whose results are in `doc/runs.md`.
+
+The project needs the sign-off command `signoff`, which is installed on the machine and not part
+of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. This
+release ends SIGNOFF OPEN: what fails is all on the list in `signoff/pending`, which CI prints.
+CI (`.ci/run`) installs numpy and pytest from PyPI and checks that ngspice, signoff and the PDK
+are present. CI_TIME
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| clk | in | 100 MHz square clock, 50% duty (the span follows the high time) |
+| iref | in | 20 uA reference current, sunk to vss inside |
+| rst | in | high for at least two cycles after power-up; pulls vc to vdd |
+| en[31:0] | in | static tap mask, 0x0B77DDA0 for the sine |
+| tri | in | static, high selects every tap (triangle) |
+| out | out | tone, about 270 mV below vdd on average, into the 1 pF receiver input |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one block a file, hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1; `maksin.sp`, `tap_slice.sp` and `tap_array.sp` are the levels above the leaf cells |
+| `benches/` | ngspice decks: `tone` (whole circuit), `stage`, `loop`, `cell`, `charge_pump`, `clock_stop`, and the tone measurement script |
+| `signoff/` | the locked limits, the configuration with the project's own rows and fault, and the pending list |
+| `tools/` | the generator of `cells/tap_array.sp` and the error-budget model |
+| `tests/` | tests of the measurement script, the budget model and the generator; planted faults |
+| `doc/` | design review, error budget, runs outside CI, design failures |
