@@ -19,7 +19,7 @@ that covers it. Benches named here are in ``benches/`` and run through ``signoff
      - With 5 uA into 1 pF the loop removes only 1% to 5% of the span error per cycle on ff_cold
        and needs 82 to 113 cycles to lock.
      - serious
-     - 20 uA into 1 pF of cap_mim_m3_1. The loop bench reads K at lock of 0.18 to 0.53 over the
+     - 20 uA into 1 pF of cap_mim_m3_1. The loop bench reads K at lock of 0.17 to 0.48 over the
        corners. K at the start is below 0.002 because the span is flat near vc = vdd, so the loop
        first slews vc down with full-width down pulses (about 50 mV a cycle) and then settles.
      - rows lock_time and dll_ripple (tone), loop_gain (loop bench, K at lock at most 0.5)

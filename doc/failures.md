@@ -37,3 +37,12 @@ longer down pulse.
 Moving the switches to the source side made it worse (span 16% to 19% short): the mirror devices then
 keep conducting after the switch opens and charge their floating sources from vc.
 Fix: both currents run all the time and are steered between vc and a dump node that sits near vc.
+
+## Span 2.7% short on ss_cold
+With the steered pump the span is within 0.7% of T/2 on four corners but 2.7% short on ss_cold.
+A bench with the detector and pump alone, fed aligned ref and fb edges with vc held at 0.9 V,
+shows 1.5 fC a cycle landing on vc at ss_cold against 0.1 fC at tt. Two changes to the order of
+the steering switches were tried there and both made it worse: the dump switch three stages
+after the vc switch instead of one (2.4 fC), and a skewed inverter driving the dump switch (1.8 fC).
+The order is back at one stage. The row is met, with 0.3% to spare, so the cause is open and
+the next step is a low-swing drive of the steering pairs.
