@@ -98,7 +98,9 @@ that covers it. Benches named here are in ``benches/`` and run through ``signoff
      - moderate
      - Equal buffers sit at tap 0 and tap 32 (``tap_buffer``) and drive equal wires, estimated at
        30 fF each. The buffers are not yet mirrored by dummy loads on the other taps, which
-       costs stage 0 and stage 32 about 2 um of extra gate.
+       gives stage 0 and stage 32 about 2 um of extra gate. By hand that slows stage 32 by
+       roughly 20 ps, which the loop takes from the other 31 stages, a 0.4% span error for the
+       taps in between (HD3 of -54.5 dBc alone, from the budget model). Not simulated apart.
      - the tone bench; the drawn array will carry the buffers and wires
    * - 14
      - A stage bench with no stated bias point could read its spread at vc = vdd, where the

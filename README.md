@@ -83,7 +83,8 @@ release ends SIGNOFF OPEN: what fails is all on the list in `signoff/pending`, w
 CI (`.ci/run`) installs numpy and pytest from PyPI and checks that ngspice, signoff and the PDK
 are present. One whole run of `.ci/run` in a fresh clone
 took 800 s on this 8-core machine. The tone bench on ff_cold is the longest single run, at about
-11 minutes, and sets the pace, so a 2-core machine will take about three times as long.
+11 minutes, and sets the pace. On a 2-core machine we expect about three times as long, which has
+not been run.
 
 ## Pins
 
