@@ -81,8 +81,8 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. This
 release ends SIGNOFF OPEN: what fails is all on the list in `signoff/pending`, which CI prints.
 CI (`.ci/run`) installs numpy and pytest from PyPI and checks that ngspice, signoff and the PDK
-are present. One whole run of `.ci/run` in a fresh clone
-took 800 s on this 8-core machine. The tone bench on ff_cold is the longest single run, at about
+are present. Two whole runs of `.ci/run` in fresh clones
+took 800 s and 866 s on this 8-core machine. The tone bench on ff_cold is the longest single run, at about
 11 minutes, and sets the pace. On a 2-core machine we expect about three times as long, which has
 not been run.
 
