@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/maksin.toml
 PYTHON ?= python3
 
-.PHONY: test unit signoff tone blocks clock-stop triangle corners-tone clean
+.PHONY: test unit signoff tone blocks clock-stop triangle clean
 
 test: unit signoff
 

@@ -14,8 +14,9 @@ xnu sd nd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12
 
 * Both currents run all the time and are steered between vc and a dump node, so the
 * source drains never swing to the rails. The dump is a replica of the vc-to-current
-* converter at 8 uA, about its current at lock, so it sits near vc: every 10 mV between
-* them moves about 25 fF of source drain and shifts the span by about 13 ps.
+* converter at 8 uA, about its current at lock at tt, so it sits near vc. In a bench of the
+* detector and pump alone, each 10 mV between them moved 0.03 to 0.05 fC a cycle (ss_cold,
+* tt), under 3 ps of span.
 xrd dump dump rd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrr rd vss vss sky130_fd_pr__res_high_po w=0.69 l=11 mult=1
 

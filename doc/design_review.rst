@@ -4,7 +4,8 @@ Design review of the plan
 The plan was reviewed twice before the circuit was built, by reading it against the specification
 with hand arithmetic and small numerical models. Each case below failed the plan as first written.
 The table gives the failing case, its severity, what the design does about it and the bench or run
-that covers it. Benches named here are in ``benches/`` and run through ``signoff/maksin.toml``.
+that covers it. Benches named here are in ``benches/`` and run through ``signoff/maksin.toml``;
+the figures quoted come from the schematic in the sign-off run of this release.
 
 .. list-table::
    :header-rows: 1

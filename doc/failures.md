@@ -1,6 +1,7 @@
 # Design failures
 
-Each entry is a failure met while the circuit was built, with its cause and the fix.
+Each entry is a failure met while the circuit was built, with its cause and the fix. The figures
+are from schematic runs of the bench named, made with signoff sim at the time of the failure.
 
 ## Tone bench stopped at the supply ramp
 The first whole-circuit run stopped at 4.1 ns with "timestep too small" on the reference diode of cell_bias.
