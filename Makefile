@@ -1,16 +1,32 @@
 # Maksin: make tone runs the whole circuit at typical; make test is what CI runs
 SIGNOFF ?= signoff
 CONFIG := signoff/maksin.toml
-PYTHON ?= python3
+ARRAY_CONFIG := signoff/tap_array.toml
+VENV := build/venv
 
-.PHONY: test unit signoff tone blocks clock-stop triangle clean
+# the benches' post scripts and the tests run on the project's own Python packages
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-test: unit signoff
+.PHONY: test venv unit gds signoff tone blocks clock-stop triangle clean
+
+test: venv unit gds signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir numpy pytest matplotlib klayout
+	touch $@
 
 unit:
-	$(PYTHON) -m pytest tests -q
+	python3 -m pytest tests -q
+
+gds:
+	mkdir -p build/gds
+	python3 layout/tap_array.py build/gds/tap_array.gds
 
 signoff:
+	$(SIGNOFF) run $(ARRAY_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 tone:

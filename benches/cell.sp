@@ -1,26 +1,44 @@
 Maksin unit current cell
+.include ../cells/current_cell.sp
 vsupply vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
 iref refsupply iref 20u
 
-* cell steered to out, biased from the reference as in the circuit
+* four cells on one bias, steered to out, as in the array
 xcb vdd 0 iref vcas vdd cell_bias
 xcell vdd 0 vdd vdd 0 iref vcas out current_cell
+xcell2 vdd 0 vdd vdd 0 iref vcas out2 current_cell
+xcell3 vdd 0 vdd vdd 0 iref vcas out3 current_cell
+xcell4 vdd 0 vdd vdd 0 iref vcas out4 current_cell
 vout out 0 {vdd-0.27}
+vout2 out2 0 {vdd-0.27}
+vout3 out3 0 {vdd-0.27}
+vout4 out4 0 {vdd-0.27}
 
 .control
 op
 let level = v(vdd) - 0.27
 set mean_level = "$&level"
-let current_ua = -i(vout)*1e6
-set nominal = "$&current_ua"
+let cell1 = -i(vout)*1e6
+let mean4 = -(i(vout) + i(vout2) + i(vout3) + i(vout4))/4*1e6
+
+* The shared bias diode moves all cells together and changes only the amplitude, so a cell
+* is judged against the mean of four on the same bias. That difference holds 3/4 of the
+* cell's own variance, hence the 1/sqrt(3/4). It is given about the 40 uA design current,
+* so that sigma/mean reads the relative spread.
+let current_ua = 40*(1 + (cell1 - mean4)/mean4/sqrt(0.75))
+set judged = "$&current_ua"
+set cell_level = "$&cell1"
+set mean_level4 = "$&mean4"
 
 * out swept down to the lowest level of triangle mode
 dc vout 0.3 2.0 0.01
 meas dc low find i(vout) at=0.45
 meas dc top find i(vout) at=$mean_level
-let current_ua = $nominal
+let current_ua = $judged
+let cell_ua = $cell_level
+let mean_ua = $mean_level4
 let triangle_loss_pct = (1 - low/top)*100
-print current_ua triangle_loss_pct
+print current_ua cell_ua mean_ua triangle_loss_pct
 .endc
 .end

@@ -1,5 +1,4 @@
 Maksin loop range and gain
-.include ../cells/tap_slice.sp
 .include ../cells/tap_array.sp
 
 .param vcx=0
@@ -58,26 +57,39 @@ meas tran t32 when v(xarray.tap32)=$threshold rise=1
 let span = t32 - t0
 set span_lower = "$&span"
 
-* bisection for the locked vc, as in the stage bench
-set lo = 0.4
-set hi = $vtop
-foreach pass 1 2 3 4 5 6 7 8
-  let middle = ($lo + $hi)/2
-  set vmid = "$&middle"
-  alterparam vcx = $vmid
+* secant search of vc for a span of 5 ns on the line's speed (1/span), which is close to
+* linear in vc
+set va = 1.0
+set vb = 0.8
+alterparam vcx = $va
+reset
+tran 20p 16.2n 0 20p
+meas tran t0 when v(xarray.tap0)=$threshold rise=1
+let t32 = t0 + 15e-9
+meas tran t32 when v(xarray.tap32)=$threshold rise=1
+let speed = 1/(t32 - t0)
+set sa = "$&speed"
+foreach pass 1 2 3
+  alterparam vcx = $vb
   reset
   tran 20p 16.2n 0 20p
   meas tran t0 when v(xarray.tap0)=$threshold rise=1
-  let t32 = 1
+  let t32 = t0 + 15e-9
   meas tran t32 when v(xarray.tap32)=$threshold rise=1
-  if t32 - t0 > 5e-9
-    set lo = $vmid
-  else
-    set hi = $vmid
+  let speed = 1/(t32 - t0)
+  set sb = "$&speed"
+  let next = $vb + (2e8 - $sb)*($vb - $va)/($sb - $sa)
+  if next < 0.3
+    let next = 0.3
   end
+  if next > $vtop
+    let next = $vtop
+  end
+  set va = $vb
+  set sa = $sb
+  set vb = "$&next"
 end
-let middle = ($lo + $hi)/2
-set vlock = "$&middle"
+set vlock = $vb
 
 * slope about lock from 20 mV either side, and the pump current there
 let above = $vlock + 0.02

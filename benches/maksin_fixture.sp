@@ -1,5 +1,4 @@
 * Maksin top level with its bench sources, shared by the whole-circuit decks
-.include ../cells/tap_slice.sp
 .include ../cells/tap_array.sp
 .include ../cells/maksin.sp
 

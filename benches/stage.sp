@@ -1,10 +1,9 @@
 Maksin delay stage at its locked bias
-.include ../cells/tap_slice.sp
 .include ../cells/tap_array.sp
 
-* vc is searched so that the mean stage delay over the line is T/64, as the loop sets it;
-* the stage under test (slice 16) then keeps its own spread against that mean
-.param vcx=1.2
+* vc is trimmed so that the line spans T/2, as the loop sets it; the stage under test
+* (slice 16) then keeps its own spread against the mean stage of the line
+.param vcx=1.0
 vsupply vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
 iref refsupply iref 20u
@@ -28,45 +27,58 @@ cvbp vbp 0 60f
 .tran 20p 14n 0 20p
 .control
 
-* bisection on the rising-edge span; state in shell variables, which outlive each run's plot
-set lo = 0.4
-set hi = 1.98
-foreach pass 1 2 3 4 5 6 7 8
-  let middle = ($lo + $hi)/2
-  set vmid = "$&middle"
-  alterparam vcx = $vmid
-  reset
-  run
-  meas tran supply find v(vdd) at=1n
-  let half = supply/2
-  meas tran t0 when v(xarray.tap0)=$&half rise=1
-  let t32 = 1
-  meas tran t32 when v(xarray.tap32)=$&half rise=1
-  if t32 - t0 > 5e-9
-    set lo = $vmid
-  else
-    set hi = $vmid
-  end
-end
-
-* stage 16 at the bias found
-let middle = ($lo + $hi)/2
-set vlock = "$&middle"
-alterparam vcx = $vlock
+* secant search of vc for a span of 5 ns, from two points about lock. The line's speed
+* (1/span) is close to linear in vc, so the search runs on it. Results are carried in
+* shell variables, which outlive each run's plot
+set va = 1.0
+set vb = 0.8
+alterparam vcx = $va
 reset
 run
 meas tran supply find v(vdd) at=1n
 let half = supply/2
-meas tran t0 when v(xarray.tap0)=$&half rise=1
-meas tran t32 when v(xarray.tap32)=$&half rise=1
-meas tran in_fall when v(xarray.tap15)=$&half fall=1
-meas tran out_rise when v(xarray.tap16)=$&half rise=1
-meas tran in_rise when v(xarray.tap15)=$&half rise=1
-meas tran out_fall when v(xarray.tap16)=$&half fall=1
-let rise_delay_ps = (out_rise - in_fall)*1e12
-let fall_delay_ps = (out_fall - in_rise)*1e12
+set threshold = "$&half"
+set vtop = "$&supply"
+meas tran t0 when v(xarray.tap0)=$threshold rise=1
+let t32 = t0 + 13e-9
+meas tran t32 when v(xarray.tap32)=$threshold rise=1
+let speed = 1/(t32 - t0)
+set sa = "$&speed"
+foreach pass 1 2 3
+  alterparam vcx = $vb
+  reset
+  run
+  meas tran t0 when v(xarray.tap0)=$threshold rise=1
+  let t32 = t0 + 13e-9
+  meas tran t32 when v(xarray.tap32)=$threshold rise=1
+  let speed = 1/(t32 - t0)
+  set sb = "$&speed"
+  if $pass < 3
+    let next = $vb + (2e8 - $sb)*($vb - $va)/($sb - $sa)
+    if next < 0.3
+      let next = 0.3
+    end
+    if next > $vtop
+      let next = $vtop
+    end
+    set va = $vb
+    set sa = $sb
+    set vb = "$&next"
+  end
+end
+
+* stage 16 at the last vc, scaled to a span of exactly 5 ns so that the trim's residue
+* does not add to the spread
+meas tran in_fall when v(xarray.tap15)=$threshold fall=1
+meas tran out_rise when v(xarray.tap16)=$threshold rise=1
+meas tran in_rise when v(xarray.tap15)=$threshold rise=1
+meas tran out_fall when v(xarray.tap16)=$threshold fall=1
+let scale = 5e-9/(t32 - t0)
+let rise_delay_ps = (out_rise - in_fall)*scale*1e12
+let fall_delay_ps = (out_fall - in_rise)*scale*1e12
 let line_stage_ps = (t32 - t0)/32*1e12
-let vc_lock_v = $vlock
-print rise_delay_ps fall_delay_ps line_stage_ps vc_lock_v
+let trim_error_pct = (1/scale - 1)*100
+let vc_lock_v = $vb
+print rise_delay_ps fall_delay_ps line_stage_ps trim_error_pct vc_lock_v
 .endc
 .end

@@ -179,6 +179,12 @@ def measure(names, data, path, period, cycles, vdd, reset):
     threshold = vdd / 2
     starts = rising_edges(time, columns["tap0"], threshold)
     finishes = rising_edges(time, columns["tap32"], threshold)
+
+    # The line keeps its edges in order, so the first tap32 edges belong to the tap0 edges
+    # launched before the end of reset. One of those can still be in flight when reset ends,
+    # and paired with the next tap0 edge it would read as a short span.
+    launched = np.count_nonzero(starts <= reset)
+    finishes = finishes[launched:]
     starts = starts[starts > reset]
     starts, spans = cycle_spans(starts, finishes, period, t_end)
 

@@ -1,19 +1,17 @@
-* one slice of the line: stage, tap gate and unit cell, with estimated wire loads
+* one slice of the line: stage, tap gate, unit cell and tap buffer
 
-.subckt tap_slice_even vdd vss in tap vbn vbp vbias vcas en tri out
+* Every slice carries a tap buffer, so each tap sees the same load. Only the buffers of
+* slices 0 and 32 drive the detector; the others drive nothing.
+.subckt tap_slice_even vdd vss in tap vbn vbp vbias vcas en tri out buf
 xstage vdd vss in tap vbn vbp vcdl_stage
 xgate vdd vss tap en tri on onb sel tap_gate_even
 xcell vdd vss sel on onb vbias vcas out current_cell
-ctap tap vss 3f
-con on vss 1.5f
-conb onb vss 1.5f
+xbuf vdd vss tap buf tap_buffer
 .ends tap_slice_even
 
-.subckt tap_slice_odd vdd vss in tap vbn vbp vbias vcas en tri out
+.subckt tap_slice_odd vdd vss in tap vbn vbp vbias vcas en tri out buf
 xstage vdd vss in tap vbn vbp vcdl_stage
 xgate vdd vss tap en tri on onb sel tap_gate_odd
 xcell vdd vss sel on onb vbias vcas out current_cell
-ctap tap vss 3f
-con on vss 1.5f
-conb onb vss 1.5f
+xbuf vdd vss tap buf tap_buffer
 .ends tap_slice_odd

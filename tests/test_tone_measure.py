@@ -347,6 +347,37 @@ def test_missing_tap32_edge_before_window_delays_lock(run, tmp_path):
     assert figures["span_error_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
+def test_edge_in_flight_at_reset_end_is_not_paired(run, tmp_path):
+    # The tap0 edge of cycle 1 leaves a slow line (span 10.5 ns) after the tap0 edge of
+    # cycle 2, the first judged one, whose own span is 74% of T/2.
+    names, data = build(steady(HALF))
+    time = data[:, 0]
+    tap0_edges, tap32_edges = [], []
+    for k in range(TOTAL):
+        rise = k * PERIOD + CLOCK_PHASE
+        tap0_edges += [(rise, VDD), (rise + HALF, -VDD)]
+    stale = PERIOD + CLOCK_PHASE + 10.5e-9
+    first = 2 * PERIOD + CLOCK_PHASE + 0.74 * HALF
+    tap32_edges += [(CLOCK_PHASE + 0.5 * HALF, VDD), (CLOCK_PHASE + 1.5 * HALF, -VDD)]
+    tap32_edges += [(stale, VDD), (stale + 1.2e-9, -VDD)]
+    tap32_edges += [(first, VDD), (first + HALF, -VDD)]
+    for k in range(3, TOTAL):
+        rise = k * PERIOD + CLOCK_PHASE + HALF
+        tap32_edges += [(rise, VDD), (rise + HALF, -VDD)]
+    points = np.unique(np.concatenate([time] + [stepped(edges)[0]
+                                                for edges in (tap0_edges, tap32_edges)]))
+    points = points[(points >= 0) & (points <= time[-1])]
+    columns = [np.interp(points, time, data[:, index]) for index in range(data.shape[1])]
+    columns[0] = points
+    columns[1] = sample(stepped(tap0_edges), points)
+    columns[2] = sample(stepped(tap32_edges), points)
+    code, figures, stderr = run(write(tmp_path / "tone.dat", names, np.column_stack(columns)))
+    assert code == 0, stderr
+    assert figures["start_span_pct"] == pytest.approx(74.0, abs=1e-3)
+    assert figures["span_error_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["lock_cycles"] == 3
+
+
 # harmonics of stepped waveforms
 
 def staircase(steps=17, step=0.028, duty_walk=0.0, total=24):

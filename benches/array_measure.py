@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+"""Figures of the tap array alone from its 100 MHz record: span, tone, gate skew and on-time."""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from tone_measure import MeasureError, dbc, harmonics, read_record, rising_edges
+
+TAP = re.compile(r"v\((?:.*\.)?tap(\d+)\)")
+ON = re.compile(r"v\((?:.*\.)?xs(\d+)\.on\)")
+OUT = re.compile(r"v\((?:.*\.)?out\)")
+
+
+def falling_edges(time, volts, threshold):
+    return rising_edges(time, -volts, -threshold)
+
+
+def columns_by_index(names, pattern):
+    found = {}
+    for index, name in enumerate(names):
+        match = pattern.fullmatch(name)
+        if match:
+            key = int(match[1])
+            if key in found:
+                raise MeasureError(f"two columns for {name}")
+            found[key] = index
+    return found
+
+
+def single_column(names, pattern, what):
+    found = [index for index, name in enumerate(names) if pattern.fullmatch(name)]
+    if len(found) != 1:
+        raise MeasureError(f"need exactly one column for {what}, found {len(found)}")
+    return found[0]
+
+
+def mean_of(values, what):
+    if not len(values):
+        raise MeasureError(f"no {what} in the window")
+    return float(np.mean(values))
+
+
+def gate_delays(time, tap, on, threshold, odd, start):
+    """Delay from the tap edge that turns a cell on to its `on` rising, in the window."""
+    triggers = (falling_edges if odd else rising_edges)(time, tap, threshold)
+    delays = []
+    for at in rising_edges(time, on, threshold):
+        if at < start:
+            continue
+        before = triggers[triggers < at]
+        if not before.size:
+            raise MeasureError("a cell turns on before its tap moves")
+        delays.append(at - before[-1])
+    return delays
+
+
+def on_times(time, on, threshold, start):
+    """High time of `on` for every pulse that starts and ends in the window."""
+    rises = rising_edges(time, on, threshold)
+    falls = falling_edges(time, on, threshold)
+    widths = []
+    for at in rises[rises >= start]:
+        later = falls[falls > at]
+        if later.size:
+            widths.append(later[0] - at)
+    return widths
+
+
+def measure(names, data, period, cycles, vdd):
+    time = data[:, 0]
+    t_end = time[-1]
+    start = t_end - cycles * period
+    if start < time[0]:
+        raise MeasureError(f"record of {t_end - time[0]:.4g} s is shorter than {cycles} periods")
+    threshold = vdd / 2
+    half = period / 2
+
+    taps = columns_by_index(names, TAP)
+    ons = columns_by_index(names, ON)
+    for needed in (0, 32):
+        if needed not in taps:
+            raise MeasureError(f"no column for tap{needed}")
+    cells = sorted(ons)
+    if not any(k % 2 for k in cells) or not any(k % 2 == 0 for k in cells):
+        raise MeasureError("need the on columns of both odd and even cells")
+    missing = [k for k in cells if k not in taps]
+    if missing:
+        raise MeasureError(f"no tap column for cells {missing}")
+    out = data[:, single_column(names, OUT, "out")]
+
+    def span_error():
+        starts = rising_edges(time, data[:, taps[0]], threshold)
+        finishes = rising_edges(time, data[:, taps[32]], threshold)
+        spans = []
+        for at in starts[starts >= start]:
+            later = finishes[finishes > at]
+            if later.size and later[0] - at < period:
+                spans.append(later[0] - at)
+        return 100 * (mean_of(spans, "tap0 to tap32 span") - half) / half
+
+    def delays(odd):
+        found = []
+        for k in cells:
+            if k % 2 == odd:
+                found += gate_delays(time, data[:, taps[k]], data[:, ons[k]],
+                                     threshold, odd, start)
+        return mean_of(found, f"{'odd' if odd else 'even'} cell turn-on")
+
+    def on_time_errors(parity=None):
+        return [mean_of(on_times(time, data[:, ons[k]], threshold, start), f"cell {k} pulse")
+                - half for k in cells if parity is None or k % 2 == parity]
+
+    tone = harmonics(time, out, period, cycles)
+    return [
+        ("span_error_pct", span_error),
+        ("fundamental_mv", lambda: 1e3 * tone[0]),
+        ("hd2_dbc", lambda: dbc(tone[1], tone[0])),
+        ("hd3_dbc", lambda: dbc(tone[2], tone[0])),
+        ("skew_ps", lambda: 1e12 * (delays(1) - delays(0))),
+        ("on_time_error_ps", lambda: 1e12 * float(np.mean(on_time_errors()))),
+        ("on_time_odd_even_ps", lambda: 1e12 * float(np.mean(on_time_errors(1))
+                                                      - np.mean(on_time_errors(0)))),
+        ("on_time_spread_ps", lambda: 1e12 * float(np.ptp(on_time_errors()))),
+    ]
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--period", type=float, default=10e-9, help="clock period, s")
+    parser.add_argument("--cycles", type=int, default=16, help="cycles judged, at the end")
+    parser.add_argument("--vdd", type=float, help="supply, V (default $SIGNOFF_VDD)")
+    parser.add_argument("file", nargs="?", help="wrdata record (default $SIGNOFF_DIR/array.dat)")
+    arguments = parser.parse_args(argv)
+
+    if arguments.file is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            parser.error("no FILE given and SIGNOFF_DIR is not set")
+        arguments.file = os.path.join(folder, "array.dat")
+    if arguments.vdd is None:
+        text = os.environ.get("SIGNOFF_VDD")
+        if not text:
+            parser.error("no --vdd given and SIGNOFF_VDD is not set")
+        try:
+            arguments.vdd = float(text)
+        except ValueError:
+            parser.error(f"SIGNOFF_VDD is not a number: {text!r}")
+    if not arguments.period > 0 or not arguments.vdd > 0 or arguments.cycles < 1:
+        parser.error("--period and --vdd must be positive, --cycles at least 1")
+    return arguments
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        names, data = read_record(arguments.file)
+        figures = measure(names, data, arguments.period, arguments.cycles, arguments.vdd)
+    except MeasureError as error:
+        print(f"array_measure: {error}", file=sys.stderr)
+        return 1
+
+    failures = 0
+    for name, figure in figures:
+        try:
+            value = figure()
+            if not math.isfinite(value):
+                raise MeasureError(f"value is {value}")
+        except MeasureError as error:
+            print(f"array_measure: {name}: {error}", file=sys.stderr)
+            failures += 1
+            continue
+        print(f"{name} = {value:.6g}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
