@@ -12,7 +12,7 @@ import numpy as np
 from tone_measure import MeasureError, dbc, harmonics, read_record, rising_edges
 
 TAP = re.compile(r"v\((?:.*\.)?tap(\d+)\)")
-ON = re.compile(r"v\((?:.*\.)?xs(\d+)\.on\)")
+ON = re.compile(r"v\((?:.*\.)?xs(\d+)[._]on\)")
 OUT = re.compile(r"v\((?:.*\.)?out\)")
 
 

@@ -124,6 +124,17 @@ def test_missing_column_fails(tmp_path, capsys, dropped):
     assert "array_measure" in err
 
 
+def test_extracted_names(tmp_path, capsys):
+    # an extracted array names the slice's net xs5_on, not xs5.on
+    names, data = build(odd_delay=70e-12)
+    names = [name.replace(".on)", "_on)") for name in names]
+    code = array_measure.main(["--vdd", str(VDD), str(write(tmp_path / "array.dat", names, data))])
+    out, err = capsys.readouterr()
+    assert code == 0, err
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert float(figures["skew_ps"]) == pytest.approx(20.0, abs=0.5)
+
+
 def test_odd_cells_missing_fails(tmp_path, capsys):
     code, figures, err = figures_of(tmp_path, capsys,
                                     drop=("v(xarray.xs5.on)", "v(xarray.xs7.on)"))

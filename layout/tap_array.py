@@ -1,0 +1,526 @@
+# Maksin tap array on sky130: 33 slices in one row between two dummy stages
+import math
+import sys
+
+import klayout.db as db
+
+# delay stage (vcdl_stage.sp), um
+PS_W, PS_L = 6.0, 0.25  # starving pmos, area for the delay match
+NS_W, NS_L = 3.0, 0.25  # starving nmos, the slice has room for 8
+PI_W, PI_L = 2.0, 0.15  # inverter pmos
+NI_W, NI_L = 1.0, 0.3  # inverter nmos, long for a small threshold spread
+
+# tap gates (tap_gate_even.sp, tap_gate_odd.sp)
+LOGIC_L = 0.15
+SEL_P_W, SEL_N_W = 0.84, 0.42  # static select and its inverter
+NAND_P_W, NAND_N_W = 0.8, 0.6  # even gate, tap input matched to the odd nor
+NOR_P_W, NOR_N_W = 1.0, 0.42  # odd gate, series pmos widened
+DRIVE_P_W, DRIVE_N_W = 1.6, 0.64  # switch driver
+
+# tap buffer (tap_buffer.sp)
+BUF1_P_W, BUF1_N_W = 0.84, 0.42  # near minimum, every tap carries one
+BUF2_P_W, BUF2_N_W = 2.4, 1.0  # drives the detector wire
+
+# unit cell (current_cell.sp)
+SW_W, SW_L = 4.0, 0.15  # select switch
+SRC_W, SRC_L = 10.0, 1.5  # source, 15 um2 for matching
+CAS_W, CAS_L = 4.0, 0.5  # cascode
+STEER_W, STEER_L = 2.0, 0.15  # steering pair
+
+# Largest finger heights. The kit's models are binned in width, so fingers don't simulate as one
+# device: at the line's currents three 2 um fingers of the starving pmos carry 12% to 30% more than
+# one 6 um, and two 5 um fingers of the source 8% to 11% less than one 10 um, so both stay whole.
+# Two fingers of the stage nmos at w=3 lose 1% to 5%, but four of an 8 um one would lose about 29%:
+# at w=8 it is drawn whole (NS_FINGER = 8) or the schematic lists its fingers.
+PS_FINGER = 6.0
+NS_FINGER = 2.0
+SRC_FINGER = 10.0
+NMOS_ROOM = NS_FINGER  # room for the stage nmos at w=8
+
+SLICES = 33
+PITCH = 11.0
+SD = 0.29  # source or drain strip: contact and its clearance to the gates
+ENDCAP = 0.13
+
+LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+          "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+          "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20)}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+# rows, from the bottom edge up
+OUT_STRAP = (0.4, 2.4)
+Y_SHIELD, Y_VBIAS = 3.3, 4.3  # a vss line keeps the out strap from coupling into vbias
+Y_CELL = 5.4  # bottom of the unit cell's devices
+Y_SW = Y_CELL - 0.5  # the switch's gate contact, below it
+CELL_TOP = Y_CELL + max(SRC_FINGER, SW_W, CAS_W, STEER_W)
+Y_VCAS = CELL_TOP - CAS_W - 0.5  # the cascode and steering pair hang from the top, near the gates
+Y_PTAP = CELL_TOP + 0.505
+Y_N = Y_PTAP + 0.505 + NMOS_ROOM + 0.045  # top of the logic nmos
+Y_P = Y_N + 3.2  # bottom of the logic pmos
+L1, L2, LT, L4, L5 = Y_N + 0.495, Y_N + 1.05, Y_N + 1.6, Y_N + 2.15, Y_P - 0.495  # channel levels
+P_TOP = Y_P + max(PS_FINGER, PI_W, BUF2_P_W, DRIVE_P_W)
+Y_NTAP = P_TOP + 0.505
+HEIGHT = Y_NTAP + 0.6
+Y_TRACK = HEIGHT + 0.6  # ref and fb run along the top edge
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def fingers(width, most):
+    count = math.ceil(width / most - 1e-9)
+    return count, snap(width / count)
+
+
+class Pen:
+    """Draws boxes into one cell, in um."""
+
+    def __init__(self, layout, cell):
+        self.layout, self.cell, self.npc = layout, cell, db.Region()
+
+    def box(self, layer, x0, y0, x1, y1):
+        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
+        return box
+
+    def at(self, layer, x, y, width, height):
+        return self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def hline(self, layer, x0, x1, y, width):
+        self.box(layer, x0, y - width / 2, x1, y + width / 2)
+
+    def vline(self, layer, x, y0, y1, width):
+        self.box(layer, x - width / 2, y0, x + width / 2, y1)
+
+    def licons(self, x, y0, y1):
+        count = int((y1 - y0 - 0.16 - 0.17) / 0.34 + 1e-6) + 1
+        first = (y0 + y1) / 2 - (count - 1) * 0.17
+        for n in range(count):
+            self.at("licon", x, first + 0.34 * n, 0.17, 0.17)
+
+    def mcon(self, x, y):
+        self.at("mcon", x, y, 0.17, 0.17)
+        self.at("met1", x, y, 0.26, 0.32)
+
+    def via1(self, x, y):
+        self.at("via1", x, y, 0.15, 0.15)
+        self.at("met1", x, y, 0.26, 0.32)
+        self.at("met2", x, y, 0.26, 0.32)
+
+    def via2(self, x, y):
+        self.at("via2", x, y, 0.2, 0.2)
+        self.at("met2", x, y, 0.28, 0.37)
+
+    def contact(self, x, y, width=0.27, up=None):
+        """Poly contact, up to met1, met2 or met3 when asked."""
+        self.at("poly", x, y, max(width, 0.27), 0.33)
+        self.at("licon", x, y, 0.17, 0.17)
+        self.at("li", x, y, 0.17, 0.35)
+        self.npc.insert(db.DBox(x - 0.185, y - 0.185, x + 0.185, y + 0.185).to_itype(0.001))
+        if up:
+            self.mcon(x, y)
+        if up in ("met2", "met3"):
+            self.via1(x, y)
+        if up == "met3":
+            self.via2(x, y)
+
+    def mos(self, x, y, width, lengths, nets):
+        """Gates in a row on one diffusion from (x, y), width tall; nets names each strip, None leaves it bare."""
+        strips, gates, left = [], [], x
+        for n, net in enumerate(nets):
+            strips.append(left + SD / 2)
+            if net:
+                self.licons(left + SD / 2, y, y + width)
+                self.box("li", left + SD / 2 - 0.085, y, left + SD / 2 + 0.085, y + width)
+            left += SD
+            if n < len(lengths):
+                gates.append((left, left + lengths[n]))
+                self.box("poly", left, y - ENDCAP, left + lengths[n], y + width + ENDCAP)
+                left += lengths[n]
+        self.box("diff", x, y, left, y + width)
+        return strips, gates, left
+
+    def finish(self):
+        # Contacts closer than the npc spacing share one opening, the box around them all.
+        for group in self.npc.sized(135).each_merged():
+            self.cell.shapes(self.layout.layer(*LAYERS["npc"])).insert(group.bbox().enlarged(-135, -135))
+
+
+def centre(gate):
+    return (gate[0] + gate[1]) / 2
+
+
+def column(pen, gate, y0, y1):
+    pen.box("poly", gate[0], y0, gate[1], y1)
+
+
+def jog(pen, gate, x, y):
+    """Poly from a gate column sideways to a contact at (x, y)."""
+    pen.box("poly", min(x, gate[0]), y - 0.1, max(x, gate[1]), y + 0.1)
+
+
+def to_vdd(pen, x, y):
+    pen.box("li", x - 0.085, y, x + 0.085, Y_NTAP)
+
+
+def to_vss(pen, x, y):
+    pen.box("li", x - 0.085, Y_PTAP, x + 0.085, y)
+
+
+def li_bridge(pen, x0, x1, y, height=0.17):
+    pen.box("li", x0 - 0.085, y - height / 2, x1 + 0.085, y + height / 2)
+
+
+def rails(pen, end=False):
+    """Taps, supply rails, wells and implants of one column of the row; at an end the taps stay inside the well."""
+    inset = 0.3 if end else 0
+    x_taps = [x for x in (0.25 + 0.5 * n for n in range(int(PITCH / 0.5))) if inset + 0.2 <= x <= PITCH - inset - 0.2]
+    for y, implant in ((Y_NTAP, "nsdm"), (Y_PTAP, "psdm")):
+        pen.box("tap", inset, y - 0.205, PITCH - inset, y + 0.205)
+        pen.box(implant, 0, y - 0.33, PITCH, y + 0.33)
+        pen.box("li", 0, y - 0.17, PITCH, y + 0.17)
+        pen.box("met1", 0, y - 0.24, PITCH, y + 0.24)
+        for x in x_taps:
+            pen.at("licon", x, y, 0.17, 0.17)
+            pen.at("mcon", x, y, 0.17, 0.17)
+    pen.box("nwell", 0, Y_P - 0.18, PITCH, Y_NTAP + 0.385)
+    pen.box("psdm", 0, Y_P - 0.125, PITCH, P_TOP + 0.125)
+    pen.box("nsdm", 0, Y_N - NMOS_ROOM - 0.125, PITCH, Y_N + 0.125)
+    pen.box("nsdm", 0, Y_CELL - 0.125, PITCH, CELL_TOP + 0.125)
+
+    # rail ties up to met3
+    for x in (3.0, 8.5):
+        pen.via1(x, Y_NTAP)
+        pen.via2(x, Y_NTAP)
+    for x in (3.0, 5.0):
+        pen.via1(x, Y_PTAP)
+        pen.via2(x, Y_PTAP)
+
+
+# columns of the slice, from its left edge
+X_IN = 3.285  # the stage's input
+X_BIAS = 2.0  # vbp and vbn drop to their gates
+X_BUF1, X_BUF2 = 4.235, 5.235
+X_BUF = X_BUF2 + 2 * SD + LOGIC_L - SD / 2  # buffer output, up to the top edge
+X_DRIVE, X_TAP_GATE, X_SEL_INV, X_SEL_NOR = 6.235, 7.235, 8.675, 9.675
+X_TAP_SIDE, X_SEL_SIDE = 7.05, 9.49  # lanes where the gate outputs step aside
+X_DRIVE_DROP = 5.82  # the driver's output down to the unit cell, kept away from the tap gate's
+X_SEL = X_SEL_INV + SD / 2
+X_TRI = X_SEL_NOR + SD + LOGIC_L / 2
+X_EN = X_TRI + LOGIC_L + SD
+X_STEER = X_DRIVE_DROP + 0.195  # steering pair between the two drops
+X_VDD = 0.645  # vdd strap from the top rail to the steering pair
+X_OUT = 7.6  # the unit cell's wire down to the out strap
+X_SHIELD = 5.0  # ties the shield line to the vss rail
+
+
+def stage(pen):
+    """Starved inverter; its input wire starts at the left edge, its tap wire ends at the right edge."""
+    pi_left = X_IN - PI_L / 2 - SD
+    strips, _, _ = pen.mos(pi_left, Y_P, PI_W, [PI_L], ["psn", "tap"])
+    psn, x_tap = [strips[0]], strips[1]
+    count, finger = fingers(PS_W, PS_FINGER)
+    width = (count + 1) * SD + count * PS_L
+    nets = ["psn" if (count - n) % 2 == 0 else "vdd" for n in range(count + 1)]
+    strips, gates, _ = pen.mos(pi_left - 0.27 - width, Y_P, finger, [PS_L] * count, nets)
+    for strip, net in zip(strips, nets):
+        if net == "vdd":
+            to_vdd(pen, strip, Y_P + finger)
+        else:
+            psn.append(strip)
+    for strip in psn:
+        pen.mcon(strip, Y_P + PI_W / 2)
+    pen.hline("met1", min(psn) - 0.13, max(psn) + 0.13, Y_P + PI_W / 2, 0.23)
+    pen.box("poly", min(gates[0][0], X_BIAS - 0.135), Y_P - 0.33, gates[-1][1], Y_P - 0.13)
+    pen.contact(X_BIAS, L5, up="met3")
+
+    # nmos: starving fingers, then the inverter under its pmos
+    ni_left = X_IN - NI_L / 2 - SD
+    strips, gates, _ = pen.mos(ni_left, Y_N - NI_W, NI_W, [NI_L], ["nsn", "tap"])
+    nsn, x_tap_n = [strips[0]], strips[1]
+    count, finger = fingers(NS_W, NS_FINGER)
+    width = (count + 1) * SD + count * NS_L
+    x = ni_left - 0.27 - width
+    assert x + PITCH - (X_SEL_NOR + 3 * SD + 2 * LOGIC_L) > 0.269, "the starving nmos outgrows its room"
+    nets = ["nsn" if n % 2 == 0 else "vss" for n in range(count + 1)]
+    strips, gates, _ = pen.mos(x, Y_N - finger, finger, [NS_L] * count, nets)
+    for strip, net in zip(strips, nets):
+        if net == "vss":
+            to_vss(pen, strip, Y_N - finger)
+        else:
+            nsn.append(strip)
+    for strip in nsn:
+        pen.mcon(strip, Y_N - NI_W / 2)
+    pen.hline("met1", min(nsn) - 0.13, max(nsn) + 0.13, Y_N - NI_W / 2, 0.23)
+    pen.box("poly", min(gates[0][0], X_BIAS - 0.135), Y_N + 0.13, gates[-1][1], Y_N + 0.33)
+    pen.contact(X_BIAS, L1, up="met3")
+
+    # input column and its contact left of it, output down to the tap wire
+    column(pen, (X_IN - PI_L / 2, X_IN + PI_L / 2), Y_N, Y_P)
+    jog(pen, (X_IN - PI_L / 2, X_IN + PI_L / 2), 2.85, LT)
+    pen.contact(2.85, LT, up="met1")
+    pen.hline("met1", 0, 2.85 + 0.13, LT, 0.23)
+    pen.box("li", x_tap - 0.085, Y_N + 0.3, x_tap + 0.085, Y_P)
+    pen.box("li", x_tap_n - 0.085, Y_N - NI_W, x_tap_n + 0.085, Y_N + 0.47)
+    li_bridge(pen, x_tap, x_tap_n, Y_N + 0.385)
+    pen.mcon(x_tap, LT)
+    pen.hline("met1", x_tap - 0.13, PITCH, LT, 0.23)
+
+
+def inverter(pen, x, p_width, n_width, supply_left):
+    """One gate column with its pmos above and nmos below the channel; returns its output strip and gate."""
+    nets = ["s", "o"] if supply_left else ["o", "s"]
+    strips, gates, _ = pen.mos(x, Y_P, p_width, [LOGIC_L], nets)
+    pen.mos(x, Y_N - n_width, n_width, [LOGIC_L], nets)
+    supply = strips[nets.index("s")]
+    to_vdd(pen, supply, Y_P + p_width)
+    to_vss(pen, supply, Y_N - n_width)
+    column(pen, gates[0], Y_N, Y_P)
+    output = strips[nets.index("o")]
+    return output, gates[0]
+
+
+def buffer(pen):
+    """Tap buffer: a light input stage, then the driver of the detector wire."""
+    b1, gate = inverter(pen, X_BUF1, BUF1_P_W, BUF1_N_W, True)
+    jog(pen, gate, X_BUF1 - 0.085, LT)
+    pen.contact(X_BUF1 - 0.085, LT, up="met1")
+    pen.box("li", b1 - 0.085, Y_N - BUF1_N_W, b1 + 0.085, Y_P)
+    out, gate = inverter(pen, X_BUF2, BUF2_P_W, BUF2_N_W, True)
+    jog(pen, gate, X_BUF2 - 0.085, LT)
+    pen.contact(X_BUF2 - 0.085, LT)
+    li_bridge(pen, b1, X_BUF2 - 0.085, LT, 0.35)
+    pen.box("li", out - 0.085, Y_N - BUF2_N_W, out + 0.085, Y_P)
+    pen.mcon(out, L4)
+    pen.via1(out, L4)
+    pen.vline("met2", out, L4, HEIGHT, 0.2)
+
+
+def bulge(pen, x_out, x_side, low, high):
+    """An output from pmos to nmos that steps aside between two levels, clearing a contact beside it."""
+    pen.box("li", x_out - 0.085, high - 0.085, x_out + 0.085, Y_P)
+    pen.box("li", x_out - 0.085, Y_N, x_out + 0.085, low + 0.085)
+    li_bridge(pen, x_side, x_out, high)
+    li_bridge(pen, x_side, x_out, low)
+    pen.box("li", x_side - 0.085, low - 0.085, x_side + 0.085, high + 0.085)
+
+
+def logic(pen, odd):
+    """Driver, tap nand (even) or nor (odd), select inverter and select nor; drops to the unit cell."""
+    # switch driver
+    drive_out, gate = inverter(pen, X_DRIVE, DRIVE_P_W, DRIVE_N_W, False)
+    pen.box("li", drive_out - 0.085, Y_N - DRIVE_N_W, drive_out + 0.085, Y_P)
+    jog(pen, gate, X_TAP_SIDE, LT)
+    pen.contact(X_TAP_SIDE, LT)
+    pen.mcon(drive_out, L2)
+    pen.hline("met1", X_DRIVE_DROP, drive_out, L2, 0.23)
+    pen.via1(X_DRIVE_DROP, L2)
+
+    # tap gate
+    x = X_TAP_GATE
+    if not odd:
+        p, gates, _ = pen.mos(x, Y_P, NAND_P_W, [LOGIC_L] * 2, ["onb", "vdd", "onb"])
+        n, _, _ = pen.mos(x, Y_N - NAND_N_W, NAND_N_W, [LOGIC_L] * 2, ["onb", None, "vss"])
+        to_vdd(pen, p[1], Y_P + NAND_P_W)
+        to_vss(pen, n[2], Y_N - NAND_N_W)
+        for strip in (p[0], p[2]):
+            pen.mcon(strip, Y_P + NAND_P_W / 2)
+        pen.hline("met1", p[0] - 0.13, p[2] + 0.13, Y_P + NAND_P_W / 2, 0.23)
+        tap, sel = gates
+        pen.contact(centre(tap), LT, up="met1")
+        jog(pen, sel, X_SEL - 0.33, LT)
+        pen.contact(X_SEL - 0.33, LT)
+        li_bridge(pen, X_SEL - 0.33, X_SEL, LT, 0.35)
+    else:
+        p, gates, _ = pen.mos(x, Y_P, NOR_P_W, [LOGIC_L] * 2, ["on", None, "vdd"])
+        n, _, _ = pen.mos(x, Y_N - NOR_N_W, NOR_N_W, [LOGIC_L] * 2, ["on", "vss", "on"])
+        to_vdd(pen, p[2], Y_P + NOR_P_W)
+        to_vss(pen, n[1], Y_N - NOR_N_W)
+        for strip in (n[0], n[2]):
+            pen.mcon(strip, Y_N - NOR_N_W / 2)
+        pen.hline("met1", n[0] - 0.13, n[2] + 0.13, Y_N - NOR_N_W / 2, 0.23)
+        selb, tap = gates
+        pen.contact(centre(selb), L4, up="met1")
+        pen.hline("met1", centre(selb), X_SEL_SIDE, L4, 0.23)
+        pen.mcon(X_SEL_SIDE, L4)
+        pen.contact(centre(tap), LT, up="met1")
+    bulge(pen, p[0], X_TAP_SIDE, L2, L5)
+    for gate in gates:
+        column(pen, gate, Y_N, Y_P)
+    pen.mcon(X_TAP_SIDE, L2)
+    pen.via1(X_TAP_SIDE, L2)
+
+    # select inverter, sel down to the switch
+    sel, gate = inverter(pen, X_SEL_INV, SEL_P_W, SEL_N_W, False)
+    pen.box("li", sel - 0.085, Y_N - SEL_N_W, sel + 0.085, Y_P)
+    jog(pen, gate, X_SEL_SIDE, L4)
+    pen.contact(X_SEL_SIDE, L4)
+    pen.mcon(sel, L2)
+    pen.via1(sel, L2)
+    pen.vline("met2", sel, Y_SW, L2, 0.2)
+
+    # select nor; tri and en drop on met2
+    p, gates, _ = pen.mos(X_SEL_NOR, Y_P, SEL_P_W, [LOGIC_L] * 2, ["selb", None, "vdd"])
+    n, _, _ = pen.mos(X_SEL_NOR, Y_N - SEL_N_W, SEL_N_W, [LOGIC_L] * 2, ["selb", "vss", "selb"])
+    to_vdd(pen, p[2], Y_P + SEL_P_W)
+    to_vss(pen, n[1], Y_N - SEL_N_W)
+    for strip in (n[0], n[2]):
+        pen.mcon(strip, Y_N - SEL_N_W / 2)
+    pen.hline("met1", n[0] - 0.13, n[2] + 0.13, Y_N - SEL_N_W / 2, 0.23)
+    bulge(pen, p[0], X_SEL_SIDE, LT, L5)
+    for gate in gates:
+        column(pen, gate, Y_N, Y_P)
+    pen.contact(X_TRI, L4, up="met2")
+    pen.vline("met2", X_TRI, Y_PTAP, L4, 0.2)
+    pen.contact(X_EN, L2, up="met2")
+    pen.vline("met2", X_EN, 0, L2, 0.2)
+
+    # The top cell places the via2 that joins tri to its rail, or tri and en to vss in the last slice.
+    for x, y in ((X_TRI, LT), (X_TRI, Y_PTAP), (X_EN, Y_PTAP)):
+        pen.at("met2", x, y, 0.28, 0.37)
+
+
+
+def unit_cell(pen, odd):
+    """Source, cascode, steering pair and switch; on and onb arrive on met2 from the gates above."""
+    gap = 0.4
+    count, finger = fingers(SRC_W, SRC_FINGER)
+    nets = ["s2" if n % 2 == 0 else "s1" for n in range(count + 1)]
+    src, src_gates, right = pen.mos(0.25, Y_CELL, finger, [SRC_L] * count, nets)
+    cas, cas_gates, right = pen.mos(right + gap, CELL_TOP - CAS_W, CAS_W, [CAS_L], ["s2", "s3"])
+    assert right + 0.27 <= X_STEER, "the source and cascode reach into the steering pair"
+    y_steer = CELL_TOP - STEER_W
+    steer, gates, right = pen.mos(X_STEER, y_steer, STEER_W, [STEER_L] * 2, ["vdd", "s3", "out"])
+    off_gate, on_gate = gates
+    sw, sw_gates, _ = pen.mos(right + gap, Y_CELL, SW_W, [SW_L], ["s1", "vss"])
+    to_vss(pen, sw[1], Y_CELL + SW_W)
+
+    # inner nodes on met1 across the devices
+    s1 = [strip for strip, net in zip(src, nets) if net == "s1"] + [sw[0]]
+    s2 = [strip for strip, net in zip(src, nets) if net == "s2"] + [cas[0]]
+    for y, strips in ((Y_CELL + 3.5, s1), (CELL_TOP - 3.0, s2), (y_steer + 0.4, [cas[1], steer[1]])):
+        for strip in strips:
+            pen.mcon(strip, y)
+        pen.hline("met1", min(strips) - 0.13, max(strips) + 0.13, y, 0.23)
+
+    # vdd from the top rail; out steps clear of the tap gate's drop, then down to the strap
+    pen.mcon(steer[0], y_steer + 1.6)
+    pen.hline("met1", X_VDD, steer[0], y_steer + 1.6, 0.23)
+    pen.via1(X_VDD, y_steer + 1.6)
+    pen.vline("met2", X_VDD, y_steer + 1.6, Y_NTAP, 0.2)
+    pen.via1(X_VDD, Y_NTAP)
+    pen.mcon(steer[2], y_steer + 1.0)
+    pen.hline("met1", steer[2], X_OUT, y_steer + 1.0, 0.23)
+    pen.via1(X_OUT, y_steer + 1.0)
+    pen.vline("met2", X_OUT, sum(OUT_STRAP) / 2, y_steer + 1.0, 0.2)
+    pen.via2(X_OUT, sum(OUT_STRAP) / 2)
+
+    # steering gates below the pair: on near, onb far
+    near, far = y_steer - 0.5, y_steer - 1.05
+    assert far > Y_CELL + 4.2, "the steering gates need room above the source's inner wire"
+    column(pen, off_gate, far, y_steer)
+    pen.contact(centre(off_gate), far, up="met1")
+    column(pen, on_gate, near, y_steer)
+    pen.contact(centre(on_gate), near, up="met1")
+    onb_drop, on_drop = (X_DRIVE_DROP, X_TAP_SIDE) if odd else (X_TAP_SIDE, X_DRIVE_DROP)
+    for drop, gate, y in ((onb_drop, off_gate, far), (on_drop, on_gate, near)):
+        pen.hline("met1", drop, centre(gate), y, 0.23)
+        pen.via1(drop, y)
+        pen.vline("met2", drop, y, L2, 0.2)
+
+    # bias gates drop from their met3 rails
+    gate = cas_gates[0]
+    column(pen, gate, Y_VCAS, CELL_TOP - CAS_W)
+    pen.contact(centre(gate), Y_VCAS, width=CAS_L, up="met3")
+    pen.box("poly", src_gates[0][0], Y_CELL - 0.33, src_gates[-1][1], Y_CELL - 0.13)
+    riser = (X_BIAS - 0.075, X_BIAS + 0.075)
+    column(pen, riser, Y_VBIAS, Y_CELL - 0.13)
+    pen.contact(X_BIAS, Y_VBIAS, up="met3")
+    pen.via2(X_SHIELD, Y_SHIELD)
+    pen.vline("met2", X_SHIELD, Y_SHIELD, Y_PTAP, 0.2)
+
+    # switch gate from sel
+    gate = sw_gates[0]
+    column(pen, gate, Y_SW, Y_CELL)
+    jog(pen, gate, X_SEL, Y_SW)
+    pen.contact(X_SEL, Y_SW, up="met2")
+
+
+def slice_cell(layout, name, odd):
+    cell = layout.create_cell(name)
+    pen = Pen(layout, cell)
+    rails(pen)
+    stage(pen)
+    buffer(pen)
+    logic(pen, odd)
+    unit_cell(pen, odd)
+    pen.finish()
+    return cell
+
+
+def dummy_cell(layout):
+    cell = layout.create_cell("tap_array_dummy")
+    pen = Pen(layout, cell)
+    rails(pen, end=True)
+    stage(pen)
+    pen.finish()
+    return cell
+
+
+def label(layout, cell, layer, text, x, y):
+    cell.shapes(layout.layer(*TEXT[layer])).insert(db.DText(text, db.DTrans(x, y)))
+
+
+def main(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("tap_array")
+    even, odd, dummy = slice_cell(layout, "tap_slice_even", False), slice_cell(layout, "tap_slice_odd", True), dummy_cell(layout)
+
+    # one row, all in one orientation
+    origins = [PITCH * (k + 1) for k in range(SLICES)]
+    top.insert(db.DCellInstArray(dummy.cell_index(), db.DTrans(0, 0)))
+    for k, x in enumerate(origins):
+        top.insert(db.DCellInstArray((odd if k % 2 else even).cell_index(), db.DTrans(x, 0)))
+    top.insert(db.DCellInstArray(dummy.cell_index(), db.DTrans(PITCH * (SLICES + 1), 0)))
+    pen = Pen(layout, top)
+    width = PITCH * (SLICES + 2)
+
+    # rails along the array
+    rails_at = {"vdd": (Y_NTAP, 0.8), "vbp": (L5, 0.4), "tri": (LT, 0.4), "vbn": (L1, 0.4),
+                "vss": (Y_PTAP, 0.8), "vcas": (Y_VCAS, 0.4), "vbias": (Y_VBIAS, 0.4)}
+    for name, (y, size) in rails_at.items():
+        pen.hline("met3", 0, width, y, size)
+        label(layout, top, "met3", name, 0.5, y)
+    pen.box("met3", 0, OUT_STRAP[0], width, OUT_STRAP[1])
+    pen.hline("met3", 0, width, Y_SHIELD, 0.4)
+    label(layout, top, "met3", "out", 0.5, sum(OUT_STRAP) / 2)
+
+    # tri and en to each slice; the last slice ties both to vss
+    for k, x in enumerate(origins[:-1]):
+        pen.at("via2", x + X_TRI, LT, 0.2, 0.2)
+        label(layout, top, "met2", f"en{k}", x + X_EN, 0.2)
+    pen.at("via2", origins[-1] + X_TRI, Y_PTAP, 0.2, 0.2)
+    pen.at("via2", origins[-1] + X_EN, Y_PTAP, 0.2, 0.2)
+
+    # ref and fb: equal wires from the end buffers to the middle of the top edge
+    ref, fb = origins[0] + X_BUF, origins[-1] + X_BUF
+    middle = (ref + fb) / 2
+    for x, end in ((ref, middle - 0.5), (fb, middle + 0.5)):
+        pen.vline("met2", x, HEIGHT - 0.2, Y_TRACK + 0.2, 0.2)
+        pen.via2(x, Y_TRACK)
+        pen.hline("met3", min(x, end) - 0.2, max(x, end) + 0.2, Y_TRACK, 0.4)
+        pen.vline("met3", end, Y_TRACK, Y_TRACK + 1.0, 0.4)
+    label(layout, top, "met3", "ref", middle - 0.5, Y_TRACK + 0.9)
+    label(layout, top, "met3", "fb", middle + 0.5, Y_TRACK + 0.9)
+
+    # input and taps
+    label(layout, top, "met1", "clk0", 0.3, LT)
+    for k, x in enumerate(origins):
+        label(layout, top, "met1", f"tap{k}", x + PITCH - 0.4, LT)
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])

@@ -56,3 +56,25 @@ the steering switches were tried there and both made it worse: the dump switch t
 after the vc switch instead of one (2.4 fC), and a skewed inverter driving the dump switch (1.8 fC).
 The order is back at one stage. The row is met, with 0.3% to spare, so the cause is open and
 the next step is a low-swing drive of the steering pairs.
+
+## Stage fall spread 4.2% against 3%
+The stage bench read the fall delay spread of one stage at 4.2% of its mean (30 samples, tt,
+1.62 V), above the 3% stretch row. A larger nmos starving device was tried first, because it
+sets the pull-down current: at 6/0.25 um the spread was 4.2%, at 8/0.25 um 4.3% and at 4/0.5 um
+4.1%. At a fixed current a wider device only moves closer to weak inversion, so its current
+spread hardly changes. Bias diodes four times larger in vcdl_bias gave 3.9%, so the shared
+bias is not the cause either. The inverter's nmos is: the input edge of a starved stage is
+slow, and while it climbs the inverter's nmos, not the starving device, limits the falling
+output, so its threshold spread becomes timing spread. At 2/0.15 um the fall spread was 3.3%,
+at 1/0.3 um 2.0% (rise 1.8%).
+Fix: the inverter's nmos is 1/0.3 um. The longer gate slows the line, and the span at full
+starving current rose from 74% to 84.5% of T/2 on ss_cold, close to the 90% of the start row,
+so the tap buffers' input stage, which every tap now carries, was cut to 0.84/0.42 um. That
+brought it back to 77% (loop bench, ss_cold).
+
+## Array span short with a single-edge trim
+The first array bench trimmed vc on a single clock edge after a long pause, as the stage bench
+does, and then ran the 100 MHz clock at that vc. The running line read a span 0.8% longer
+than the trim, and HD3 of -47 dBc instead of -51 dBc (tt, schematic). The starved stages keep
+some history of the previous edge, which a single edge after 40 ns does not have.
+Fix: the array bench trims vc on the third cycle of the running 100 MHz clock.
