@@ -8,14 +8,14 @@ xvb vdd vss vc iref vbn vbp vcdl_bias
 xcb vdd vss iref vcas icp cell_bias
 xload vdd vss out sum_load
 
-* wire loads: the 33-slice rails, the two equal wires to the detector, the output strap
+* wire loads outside the drawn array, from its edge to the other blocks and the pin
 cclk0 clk0 vss 5f
-cvbn vbn vss 60f
-cvbp vbp vss 60f
-cvbias iref vss 60f
-cvcas vcas vss 60f
-cref ref vss 30f
-cfb fb vss 30f
+cvbn vbn vss 10f
+cvbp vbp vss 10f
+cvbias iref vss 10f
+cvcas vcas vss 10f
+cref ref vss 10f
+cfb fb vss 10f
 cvc vc vss 5f
-cout out vss 200f
+cout out vss 50f
 .ends maksin

@@ -13,6 +13,15 @@ xna y a m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3
 xnb m b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58
 .ends pfd_nand2
 
+.subckt pfd_aoi21 vdd vss a b c y
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xpb m b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xpc y c m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna y a n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xnb n b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xnc y c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends pfd_aoi21
+
 .subckt pfd_nand3 vdd vss a b c y
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,11 +43,13 @@ x6 vdd vss q n3 clrb qb pfd_nand3
 
 .subckt pfd vdd vss rst ref fb up dn
 
-* ref is tap 0, compared on its falling edge. The pass gate on fb stands in for the
-* inverter on ref, so both clock pins see one stage of delay.
+* ref is tap 0, compared on its falling edge, so it takes one inverter and fb two. A pass
+* gate on fb made dn follow fb 67 ps later than up follows ref on ss_cold, because both of its
+* devices lose their overdrive near mid-supply at 1.62 V and -40 C. The second inverter still
+* leaves dn 18 ps (tt) to 40 ps (ss_cold) late, as the detector bench reports.
 xiref vdd vss ref refb pfd_inv
-xtgn fb vdd fbd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xtgp fb vss fbd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xifb1 vdd vss fb fbb pfd_inv
+xifb2 vdd vss fbb fbd pfd_inv
 
 * arming: released on the first rising edge of tap 0 after rst
 xirst vdd vss rst rstb pfd_inv
@@ -52,8 +63,8 @@ xfbload2 vdd vss vss fb vss fbload2 pfd_nand3
 xup vdd vss refb clrb up pfd_dff
 xdn vdd vss fbd clrb dn pfd_dff
 
-* reset when both are set, or while disarmed
-xboth vdd vss up dn both pfd_nand2
-xgate vdd vss both arm clr pfd_nand2
-xclr vdd vss clr clrb pfd_inv
+* reset when both are set, or while disarmed. One gate from up and dn to the clear keeps
+* the overlap of the two pulses short, where a mismatch of the pump currents adds charge.
+xarmb vdd vss arm armb pfd_inv
+xclr vdd vss up dn armb clrb pfd_aoi21
 .ends pfd

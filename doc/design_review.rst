@@ -97,16 +97,122 @@ the figures quoted come from the schematic in the sign-off run of this release.
      - The wire from tap 32 to the detector, at the far end of the array, would slow stage 32 by
        about 190 ps while the loop still holds tap 0 to tap 32.
      - moderate
-     - Equal buffers sit at tap 0 and tap 32 (``tap_buffer``) and drive equal wires, estimated at
-       30 fF each. The buffers are not yet mirrored by dummy loads on the other taps, which
-       gives stage 0 and stage 32 about 2 um of extra gate. By hand that slows stage 32 by
-       roughly 20 ps, which the loop takes from the other 31 stages, a 0.4% span error for the
-       taps in between (HD3 of -54.5 dBc alone, from the budget model). Not simulated apart.
-     - the tone bench; the drawn array will carry the buffers and wires
+     - Every slice carries a ``tap_buffer``, so every tap sees the same load. The buffers of
+       slices 0 and 32 drive ref and fb along two equal wires to the middle of the array's top
+       edge (24.8 fF each in the extracted array), and the other 31 drive nothing.
+     - the tone and array benches on the extracted array; LVS of the drawn array
    * - 14
      - A stage bench with no stated bias point could read its spread at vc = vdd, where the
        starving devices have more overdrive than at lock, and pass with too small a sigma.
      - moderate
-     - The stage bench searches vc in each sample so that the mean stage delay of the line is
-       T/64, as the loop does, and measures stage 16 against it at 1.62 V.
+     - The stage bench trims vc in each sample so that the line spans T/2, as the loop does
+       (a secant search on the line's speed, four runs), and measures stage 16 at 1.62 V with
+       its delays scaled to that span.
      - rows stage_rise_mismatch and stage_fall_mismatch
+
+Review of the first release
+---------------------------
+
+The first release, the whole circuit on the schematic, was reviewed against its sign-off run
+and the plan of the next two releases. The second table holds what that review found and what
+came up while the array was drawn. Figures are from ``signoff sim`` runs of the bench named,
+on the extracted array unless the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 15
+     - The span on ss_cold read 2.72% short at the tone bench's 50 ps maximum step and 3.03%
+       to 3.10% short at 10 ps to 20 ps, so the span row failed on a converged run and CI's
+       figure depended on its step.
+     - serious
+     - @@STEP@@
+     - the convergence runs in ``doc/runs.md``; row span at every corner
+   * - 16
+     - The pump's 1.5 fC a cycle explained only about 80 ps of the 136 ps short span on
+       ss_cold. The tap buffers pass opposite edges, and the detector compared ref through an
+       inverter with fb through a pass gate.
+     - serious
+     - @@SPLIT@@
+     - the detector bench (row detector_offset at every corner); row span at every corner
+   * - 17
+     - The cell bench drew the shared bias diode afresh in every sample, so its spread
+       held the diode's, which moves every cell together and changes only the amplitude.
+     - moderate
+     - Four cells share one ``cell_bias``, and one is judged against their mean. Its
+       difference from the mean holds 3/4 of its own variance, which the deck divides out.
+       The figure is 0.70% (tt, 1.62 V, 30 samples, schematic) against 1.46% before.
+     - row cell_current_mismatch
+   * - 18
+     - The stage fall delay spread was 4.29% against the 3% stretch row.
+     - moderate
+     - @@STAGE@@
+     - rows stage_rise_mismatch and stage_fall_mismatch; ``doc/failures.md``
+   * - 19
+     - The whole circuit's HD2 (-43.7 dBc at tt) was 20 dB above what the stage's rise and fall
+       asymmetry predicts, and was not split among its causes.
+     - moderate
+     - The array bench prints the skew and the on-time of the cells' gate outputs, and single
+       cells were run alone. The split is in ``doc/error_budget.rst``. It points at the
+       steering pair: in single-cell runs (tt, schematic) its current pulse was about 60 ps
+       longer than its gate pulse in an even slice and 35 ps shorter in an odd one. That is
+       not a cheap fix once the
+       array is drawn, and it is left for the next release. HD2 meets its rows.
+     - rows hd2 and hd2_typical_stretch; the array bench at every corner
+   * - 20
+     - Where python3 is the system's own, ``pip install`` stops at once and ``.ci/run`` exits 1.
+     - moderate
+     - numpy, pytest, matplotlib and klayout are installed into ``build/venv`` (python3-venv
+       comes from apt where it is missing), and ``make`` puts that venv first on PATH for the
+       tests, the layout script and the benches' post scripts.
+     - ``.ci/run``
+   * - 21
+     - The start span paired the first tap 0 edge after reset with the next tap 32 edge. An edge
+       launched before the end of reset, still in the slow line, read as a span of 10% to 22%.
+     - moderate
+     - The line keeps its edges in order, so the measurement skips as many tap 32 edges as tap
+       0 launched before the end of reset. A test record with such an edge in flight reads 74%,
+       where the old pairing read 10%.
+     - ``tests/test_tone_measure.py``; row dll_start
+   * - 22
+     - ``tap_array.sp`` was written by a generator, unlike every other block.
+     - minor
+     - It is hand-written and includes its children, and the generator and its test are gone.
+     - LVS of the drawn array
+   * - 23
+     - The extracted array is slower than the schematic by about 40% (4.4 fF of wire on every
+       tap). At full starving current it reached only 113% of T/2 on ss_cold and 107% on
+       ss_hot, so the loop could not lock there at all.
+     - serious
+     - The starving pmos is 12 um (from 6 um), the converter and the floor current are 1.4
+       times stronger, and the stage's inverter nmos went back to 1/0.15 um. The extracted line
+       now reaches 81% of T/2 at full current on ss_cold, and vc locks at 0.64 V to 0.90 V.
+     - rows dll_start, lock_time and loop_headroom at every corner
+   * - 24
+     - Devices drawn as fingers simulated off their schematic size, because the kit's models
+       are binned in width (a source in two 5 um fingers carried 8% to 11% less than one of
+       10 um).
+     - moderate
+     - The starving pmos and the unit source are drawn as single devices.
+     - row amplitude; the array bench
+   * - 2.2
+     - With the extracted array, the model and yield benches, CI would pass 120 minutes on two
+       cores.
+     - serious
+     - CI is budgeted in core-minutes and written in the README. The stage, loop and array
+       benches trim with a secant search of four runs in place of a nine-run bisection.
+     - the README's CI figures
+   * - 2.3
+     - Once the array is listed with its layout, its children leave the cell list, so a deck
+       that uses a child and a layout fault that does not rebuild the GDS would stop or catch
+       nothing.
+     - moderate
+     - ``tap_array.sp`` and the cell bench include the files of the children they use, and
+       the layout fault's entry rebuilds the GDS (``build = "make gds"``).
+     - the cell bench and LVS in CI; the fault odd_slice_even_gate

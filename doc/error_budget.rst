@@ -112,9 +112,29 @@ HD3 of -62.6 dBc and HD2 of -43.7 dBc after the output pole, and on ss_cold, whe
 term. It comes from the charge pump, whose steering leaves about 1.5 fC a cycle on vc at 1.62 V
 and -40 C, so the loop settles with the down pulse about 80 ps longer than the up pulse.
 
-The HD2 that the whole circuit shows (-43.7 dBc at tt) is larger than the 16 ps asymmetry alone
-predicts (-64.9 dBc). That difference has not been split among its causes yet. Two candidates
-are that a unit cell's turn-on and turn-off are not mirror images (the steering pair is driven
-by a gate and an inverter whose rise and fall differ), and that the swing of ``out`` moves the
-cell current. Neither has been run on its own. HD2 still meets the -26 dBc row with 17 dB to
-spare at every corner.
+Splitting the HD2
+-----------------
+
+The HD2 of the whole circuit (-43.7 dBc at tt in the first release) is far above what the
+stage's 16 ps rise and fall asymmetry predicts (-64.9 dBc). The array bench runs the line
+alone at a trimmed vc and prints, beside HD2 and HD3, the skew between odd and even cells and
+the on-time of each cell's gate output (the ``on`` node, read at vdd/2). At tt on the schematic
+it gave HD2 of -44.7 dBc, a mean gate on-time within 1 ps of T/2, and a drift of the gate
+on-time along the line of 1.4 ps a tap. Fed into this model as measured edges, those gate
+pulses give only -51.7 dBc before the pole, so most of the HD2 comes after the gate.
+
+We then ran single cells alone and read the width of their current pulse from ``out``. An even
+cell (16) conducted about 54 ps longer than T/2 while its gate pulse was 5 ps short, and an odd
+cell (17) about 64 ps shorter while its gate pulse was 29 ps short. So the steering pair
+lengthens the current pulse by about 60 ps where ``onb`` leads ``on`` (even slices) and
+shortens it by about 35 ps where ``on`` leads (odd slices). A trial with a pass gate that
+lines ``on`` and ``onb`` up in time left both current pulses where they were (+57 ps and
+-60 ps), so the order of the drives is not the cause. Alternating on-time errors of +54 ps and -64 ps alone give HD2 of
+-48.2 dBc before the pole and -50.8 dBc after it, in this model. The rest, about 6 dB, is not
+split yet. The load itself is linear (a sine current into ``sum_load`` gives no HD2 above
+-180 dBc), so the remaining candidates are the cells' output conductance and the coupling of
+``out`` into the shared bias.
+
+All these runs were on the schematic at tt, before the inverter nmos and the starving pmos got
+their final sizes. HD2 meets its rows with margin, so the fix, a drive of the steering pair
+whose turn-on and turn-off are mirror images, is left for the next release.

@@ -5,10 +5,10 @@ import sys
 import klayout.db as db
 
 # delay stage (vcdl_stage.sp), um
-PS_W, PS_L = 6.0, 0.25  # starving pmos, area for the delay match
+PS_W, PS_L = 12.0, 0.25  # starving pmos, the slowest part of the stack on ss_cold
 NS_W, NS_L = 3.0, 0.25  # starving nmos, the slice has room for 8
 PI_W, PI_L = 2.0, 0.15  # inverter pmos
-NI_W, NI_L = 1.0, 0.3  # inverter nmos, long for a small threshold spread
+NI_W, NI_L = 1.0, 0.15  # inverter nmos
 
 # tap gates (tap_gate_even.sp, tap_gate_odd.sp)
 LOGIC_L = 0.15
@@ -32,7 +32,7 @@ STEER_W, STEER_L = 2.0, 0.15  # steering pair
 # one 6 um, and two 5 um fingers of the source 8% to 11% less than one 10 um, so both stay whole.
 # Two fingers of the stage nmos at w=3 lose 1% to 5%, but four of an 8 um one would lose about 29%:
 # at w=8 it is drawn whole (NS_FINGER = 8) or the schematic lists its fingers.
-PS_FINGER = 6.0
+PS_FINGER = 12.0
 NS_FINGER = 2.0
 SRC_FINGER = 10.0
 NMOS_ROOM = NS_FINGER  # room for the stage nmos at w=8

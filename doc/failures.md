@@ -78,3 +78,23 @@ does, and then ran the 100 MHz clock at that vc. The running line read a span 0.
 than the trim, and HD3 of -47 dBc instead of -51 dBc (tt, schematic). The starved stages keep
 some history of the previous edge, which a single edge after 40 ns does not have.
 Fix: the array bench trims vc on the third cycle of the running 100 MHz clock.
+
+## Tap array layout, first cut
+The first drawn array shorted tri to vss, because the slice cell carried via2 cuts at both
+places where its tri wire crosses a rail, where only the top cell should choose one. fb was
+open because its met3 run was drawn on one side of its via only. The poly jogs to side
+contacts stopped at the gate centre and left 0.075 um slivers (99 Magic and 198 KLayout
+poly.1a errors). Staggered contacts on neighbouring gates left npc openings 0.19 um apart
+(64 npc.2), and the tap rows ran to the array ends with no well overlap (18 diff/tap.10).
+Fix: the top cell places the tri and vss vias, each wire covers its vias, jogs span the whole
+gate column, close contacts share one npc box, and the end columns keep their taps 0.3 um
+inside.
+
+## Fingered devices simulate off their schematic size
+With the starving pmos in three 2 um fingers and the source in two 5 um fingers, the extracted
+array at tt gave 233 mV of fundamental against 252 mV on the schematic. The kit's models are
+binned in width, so at the same bias the fingered source carried 8% to 11% less, and the
+fingered pmos 12% to 30% more, than one device of the full width.
+Fix: both are drawn as one finger, at 11689 um2 instead of 8378 um2, and the fundamental is
+244.9 mV at tt (array bench, extracted). The stage nmos (w=3) stays in two fingers, 1% to 5%
+low. A wider device must be drawn whole or listed as fingers in the schematic.
