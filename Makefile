@@ -7,7 +7,7 @@ VENV := build/venv
 # the benches' post scripts and the tests run on the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test venv unit gds signoff tone blocks clock-stop triangle clean
+.PHONY: test venv unit gds signoff tone blocks clock-stop triangle duty crossings clean
 
 test: venv unit gds signoff
 
@@ -29,20 +29,29 @@ signoff:
 	$(SIGNOFF) run $(ARRAY_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
-tone:
+tone: venv gds
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt --out build/tone_tt
 
-blocks:
-	$(SIGNOFF) sim $(CONFIG) stage loop cell charge_pump --corner tt --samples 0 --out build/blocks_tt
+blocks: venv gds
+	$(SIGNOFF) sim $(CONFIG) stage loop cell charge_pump detector --corner tt --samples 0 --out build/blocks_tt
 
 # runs outside CI, recorded in doc/runs.md
-clock-stop:
-	$(SIGNOFF) sim benches/outside_ci.toml clock_stop --corner tt --out build/clock_stop_tt
+OUTSIDE := benches/outside_ci.toml
+CROSSINGS := ss_cold_1v98,ff_hot_1v62,ss_cold_passives_low,ff_hot_passives_high
+
+clock-stop: gds
+	$(SIGNOFF) sim $(OUTSIDE) clock_stop --corner tt,ss_cold,ss_hot --out build/clock_stop
 
 # the tone rows judge a sine, so signoff sim reports the triangle's HD3 as missed;
 # the figures it prints are what is recorded
-triangle:
-	-$(SIGNOFF) sim $(CONFIG) tone --corner tt --at tri_mode=1 --out build/triangle_tt
+triangle: venv gds
+	-$(SIGNOFF) sim $(CONFIG) tone --corner tt,ss_hot --at tri_mode=1 --out build/triangle
+
+duty: venv gds
+	-$(SIGNOFF) sim $(CONFIG) tone --corner tt --at duty=0.48,0.52 --out build/duty
+
+crossings: gds
+	-$(SIGNOFF) sim $(OUTSIDE) stage loop cell charge_pump detector --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
 	rm -rf build

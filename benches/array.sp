@@ -16,7 +16,7 @@ rclk clksource clk 50
 * mask 0x0B77DDA0, selected cells summed into the load and the 1 pF receiver input
 xclkrx vdd 0 clk clk0 clkrx
 xarray vdd 0 clk0 vbn vbp iref vcas 0 0 0 0 0 vdd 0 vdd vdd 0 vdd vdd vdd 0 vdd vdd vdd vdd vdd 0 vdd vdd vdd 0 vdd vdd 0 vdd 0 0 0 0 0 out ref fb tap_array
-xvb vdd 0 vc iref vbn vbp vcdl_bias
+xvb vdd 0 vc iref vbn vbp 0 vcdl_bias
 xcb vdd 0 iref vcas vdd cell_bias
 xload vdd 0 out sum_load
 cload out 0 1p

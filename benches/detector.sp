@@ -7,9 +7,9 @@ vrefsupply refsupply 0 {vdd}
 iref refsupply iref 20u
 vvc vc 0 {vcx}
 xcb vdd 0 iref vcas icp cell_bias
-xvb vdd 0 vc iref vbn vbp vcdl_bias
-cvbn vbn 0 60f
-cvbp vbp 0 60f
+xvb vdd 0 vc iref vbn vbp 0 vcdl_bias
+cvbn vbn 0 80f
+cvbp vbp 0 80f
 vout out 0 {vdd-0.27}
 
 * Two short lines of real slices give tap 0 its falling edge and tap 32 its rising edge at
@@ -25,9 +25,16 @@ xsb0 vdd 0 db tap32 vbn vbp iref vcas 0 0 out fb tap_slice_even
 xsb1 vdd 0 tap32 tb1 vbn vbp iref vcas 0 0 out bb1 tap_slice_odd
 xeb vdd 0 tb1 eb vbn vbp vcdl_stage
 
-* the two equal wires to the detector
-cref ref 0 30f
-cfb fb 0 30f
+* wires of the drawn array, from its extraction: 4.4 fF on each tap, 25 fF from each
+* buffer to the array's edge and 10 fF on to the detector
+cwda da 0 4.4f
+cwtap0 tap0 0 4.4f
+cwta1 ta1 0 4.4f
+cwdb db 0 4.4f
+cwtap32 tap32 0 4.4f
+cwtb1 tb1 0 4.4f
+cref ref 0 35f
+cfb fb 0 35f
 
 * detector armed by the first tap 0 rise after rst
 vrst rst 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
@@ -44,7 +51,7 @@ let half = v(vdd)/2
 set threshold = "$&half"
 
 * bisection for the vc at which a stage takes T/64, mean of its rise and fall
-set lo = 0.4
+set lo = 0.2
 set hi = 1.3
 foreach pass 1 2 3 4 5 6 7
   let middle = ($lo + $hi)/2

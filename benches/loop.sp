@@ -16,7 +16,7 @@ rclk clksource clk 50
 
 xclkrx vdd 0 clk clk0 clkrx
 xarray vdd 0 clk0 vbn vbp iref vcas 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 out ref fb tap_array
-xvb vdd 0 vc iref vbn vbp vcdl_bias
+xvb vdd 0 vc iref vbn vbp 0 vcdl_bias
 xcb vdd 0 iref vcas icp cell_bias
 rout out vdd 800
 cvbn vbn 0 60f

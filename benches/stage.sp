@@ -15,7 +15,7 @@ rclk clksource clk 50
 
 xclkrx vdd 0 clk clk0 clkrx
 xarray vdd 0 clk0 vbn vbp iref vcas 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 out ref fb tap_array
-xvb vdd 0 vc iref vbn vbp vcdl_bias
+xvb vdd 0 vc iref vbn vbp 0 vcdl_bias
 xcb vdd 0 iref vcas icp cell_bias
 xcp vdd 0 0 0 icp 0 vcp charge_pump
 vcp vcp 0 {vdd/2}
@@ -34,22 +34,28 @@ set va = 1.0
 set vb = 0.8
 alterparam vcx = $va
 reset
-run
+tran 20p 8.5n 0 20p
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 set threshold = "$&half"
 set vtop = "$&supply"
 meas tran t0 when v(xarray.tap0)=$threshold rise=1
-let t32 = t0 + 13e-9
+let t32 = t0 + 7.5e-9
 meas tran t32 when v(xarray.tap32)=$threshold rise=1
 let speed = 1/(t32 - t0)
 set sa = "$&speed"
 foreach pass 1 2 3
   alterparam vcx = $vb
   reset
-  run
+
+  * only the last run needs the falling edge, so the trim runs stop at 8.5 ns
+  if $pass < 3
+    tran 20p 8.5n 0 20p
+  else
+    tran 20p 14n 0 20p
+  end
   meas tran t0 when v(xarray.tap0)=$threshold rise=1
-  let t32 = t0 + 13e-9
+  let t32 = t0 + 7.5e-9
   meas tran t32 when v(xarray.tap32)=$threshold rise=1
   let speed = 1/(t32 - t0)
   set sb = "$&speed"

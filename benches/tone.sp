@@ -7,7 +7,8 @@ vclk clksource 0 pulse(0 {vdd} 0 100p 100p {duty*10n - 100p} 10n)
 rclk clksource clk 50
 
 .save v(xdut.xarray.tap0) v(xdut.xarray.tap32) v(out) i(vsupply) v(xdut.vc)
-.tran 50p 1300n 0 50p
+* The maximum step is 25 ps, because 50 ps moved the locked span on ss_cold by 0.8%.
+.tran 25p 1300n 0 25p
 .control
 run
 set wr_singlescale

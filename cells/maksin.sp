@@ -4,7 +4,7 @@ xclkrx vdd vss clk clk0 clkrx
 xarray vdd vss clk0 vbn vbp iref vcas en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 tri out ref fb tap_array
 xpfd vdd vss rst ref fb up dn pfd
 xcp vdd vss up dn icp rst vc charge_pump
-xvb vdd vss vc iref vbn vbp vcdl_bias
+xvb vdd vss vc iref vbn vbp rst vcdl_bias
 xcb vdd vss iref vcas icp cell_bias
 xload vdd vss out sum_load
 

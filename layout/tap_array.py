@@ -19,7 +19,7 @@ DRIVE_P_W, DRIVE_N_W = 1.6, 0.64  # switch driver
 
 # tap buffer (tap_buffer.sp)
 BUF1_P_W, BUF1_N_W = 0.84, 0.42  # near minimum, every tap carries one
-BUF2_P_W, BUF2_N_W = 2.4, 1.0  # drives the detector wire
+BUF2_P_W, BUF2_N_W = 2.8, 1.0  # drives the detector wire
 
 # unit cell (current_cell.sp)
 SW_W, SW_L = 4.0, 0.15  # select switch
