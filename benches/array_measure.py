@@ -2,14 +2,13 @@
 """Figures of the tap array alone from its 100 MHz record: span, tone, gate skew and on-time."""
 
 import argparse
-import math
-import os
 import re
 import sys
 
 import numpy as np
 
-from tone_measure import MeasureError, dbc, harmonics, read_record, rising_edges
+from tone_measure import (MeasureError, dbc, harmonics, print_figures, read_record,
+                          rising_edges, take_run_defaults)
 
 TAP = re.compile(r"v\((?:.*\.)?tap(\d+)\)")
 ON = re.compile(r"v\((?:.*\.)?xs(\d+)[._]on\)")
@@ -137,19 +136,7 @@ def parse_arguments(argv):
     parser.add_argument("file", nargs="?", help="wrdata record (default $SIGNOFF_DIR/array.dat)")
     arguments = parser.parse_args(argv)
 
-    if arguments.file is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            parser.error("no FILE given and SIGNOFF_DIR is not set")
-        arguments.file = os.path.join(folder, "array.dat")
-    if arguments.vdd is None:
-        text = os.environ.get("SIGNOFF_VDD")
-        if not text:
-            parser.error("no --vdd given and SIGNOFF_VDD is not set")
-        try:
-            arguments.vdd = float(text)
-        except ValueError:
-            parser.error(f"SIGNOFF_VDD is not a number: {text!r}")
+    take_run_defaults(parser, arguments, "array.dat")
     if not arguments.period > 0 or not arguments.vdd > 0 or arguments.cycles < 1:
         parser.error("--period and --vdd must be positive, --cycles at least 1")
     return arguments
@@ -164,18 +151,7 @@ def main(argv=None):
         print(f"array_measure: {error}", file=sys.stderr)
         return 1
 
-    failures = 0
-    for name, figure in figures:
-        try:
-            value = figure()
-            if not math.isfinite(value):
-                raise MeasureError(f"value is {value}")
-        except MeasureError as error:
-            print(f"array_measure: {name}: {error}", file=sys.stderr)
-            failures += 1
-            continue
-        print(f"{name} = {value:.6g}")
-    return 1 if failures else 0
+    return 1 if print_figures(figures, "array_measure") else 0
 
 
 if __name__ == "__main__":

@@ -219,20 +219,13 @@ def measure(names, data, path, period, cycles, vdd, reset):
 
 # command line
 
-def parse_arguments(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--period", type=float, default=10e-9, help="clock period, s")
-    parser.add_argument("--cycles", type=int, default=16, help="settled cycles judged")
-    parser.add_argument("--vdd", type=float, help="supply, V (default $SIGNOFF_VDD)")
-    parser.add_argument("--reset", type=float, default=20e-9, help="end of reset, s")
-    parser.add_argument("file", nargs="?", help="wrdata record (default $SIGNOFF_DIR/tone.dat)")
-    arguments = parser.parse_args(argv)
-
+def take_run_defaults(parser, arguments, record):
+    """Record file and supply from the signoff run's folder and corner, unless given."""
     if arguments.file is None:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             parser.error("no FILE given and SIGNOFF_DIR is not set")
-        arguments.file = os.path.join(folder, "tone.dat")
+        arguments.file = os.path.join(folder, record)
 
     if arguments.vdd is None:
         text = os.environ.get("SIGNOFF_VDD")
@@ -243,6 +236,34 @@ def parse_arguments(argv):
         except ValueError:
             parser.error(f"SIGNOFF_VDD is not a number: {text!r}")
 
+
+def print_figures(figures, program):
+    """Prints every figure that can be measured and returns how many could not."""
+    failures = 0
+    for name, figure in figures:
+        try:
+            value = figure()
+            if not math.isfinite(value):
+                raise MeasureError(f"value is {value}")
+        except MeasureError as error:
+            print(f"{program}: {name}: {error}", file=sys.stderr)
+            failures += 1
+            continue
+        text = f"{value:d}" if isinstance(value, int) else f"{value:.6g}"
+        print(f"{name} = {text}")
+    return failures
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--period", type=float, default=10e-9, help="clock period, s")
+    parser.add_argument("--cycles", type=int, default=16, help="settled cycles judged")
+    parser.add_argument("--vdd", type=float, help="supply, V (default $SIGNOFF_VDD)")
+    parser.add_argument("--reset", type=float, default=20e-9, help="end of reset, s")
+    parser.add_argument("file", nargs="?", help="wrdata record (default $SIGNOFF_DIR/tone.dat)")
+    arguments = parser.parse_args(argv)
+
+    take_run_defaults(parser, arguments, "tone.dat")
     if not arguments.period > 0 or not arguments.vdd > 0:
         parser.error("--period and --vdd must be positive")
     if arguments.cycles < 1 or not arguments.reset >= 0:
@@ -263,19 +284,7 @@ def main(argv=None):
 
     # Print every figure that can be measured, so a failed run still shows
     # the rest, and let one failure fail the run.
-    failures = 0
-    for name, figure in figures:
-        try:
-            value = figure()
-            if not math.isfinite(value):
-                raise MeasureError(f"value is {value}")
-        except MeasureError as error:
-            print(f"tone_measure: {name}: {error}", file=sys.stderr)
-            failures += 1
-            continue
-        text = f"{value:d}" if isinstance(value, int) else f"{value:.6g}"
-        print(f"{name} = {text}")
-    return 1 if failures else 0
+    return 1 if print_figures(figures, "tone_measure") else 0
 
 
 if __name__ == "__main__":
