@@ -132,14 +132,24 @@ on the extracted array unless the row says schematic.
        to 3.10% short at 10 ps to 20 ps, so the span row failed on a converged run and CI's
        figure depended on its step.
      - serious
-     - @@STEP@@
+     - The tone bench runs at a 25 ps maximum step. On the array before it was drawn (schematic),
+       halving 25 ps moved the ss_cold span by 0.05% and HD3 by 0.45 dB, within the 0.1% and
+       0.5 dB aimed at. On the next state of the circuit it moved the span by 0.33%, so
+       convergence is not shown for the drawn array. The runs are in ``doc/runs.md``, and the
+       item stays on the pending list.
      - the convergence runs in ``doc/runs.md``; row span at every corner
    * - 16
      - The pump's 1.5 fC a cycle explained only about 80 ps of the 136 ps short span on
        ss_cold. The tap buffers pass opposite edges, and the detector compared ref through an
        inverter with fb through a pass gate.
      - serious
-     - @@SPLIT@@
+     - The detector bench (taps aligned, real buffers and wires) split the 179 ps on ss_cold
+       into 117 ps from the pump, 49 ps from the detector and 14 ps from the buffers. The pass
+       gate in the pump's down drive narrowed the down pulse by 49 ps, and the pass gate on fb
+       delayed dn by 67 ps, both because a pass gate loses its overdrive near mid-supply at
+       1.62 V and -40 C. Both are now inverters, and the reset pull-up is 10/0.5 um (the
+       2/0.15 um device leaked 1 fC a cycle on ff_hot). The buffers' output pmos (2.8 um)
+       balances ref against fb. The bench now reads -0.30% to +0.62% over the corners.
      - the detector bench (row detector_offset at every corner); row span at every corner
    * - 17
      - The cell bench drew the shared bias diode afresh in every sample, so its spread
@@ -152,7 +162,12 @@ on the extracted array unless the row says schematic.
    * - 18
      - The stage fall delay spread was 4.29% against the 3% stretch row.
      - moderate
-     - @@STAGE@@
+     - The cause is the inverter's nmos, not the starving device: a wider or longer starving
+       nmos left the spread at 4.1% to 4.3%, while an inverter nmos of 1/0.3 um brought it to
+       2.0% (schematic). That device slowed the extracted line too much on ss_cold (row 23),
+       so it stays at 1/0.15 um. With the wider starving pmos the extracted array reads 3.4%
+       (rise 1.6%), still above the stretch row. Four attempts are recorded in
+       ``doc/failures.md``.
      - rows stage_rise_mismatch and stage_fall_mismatch; ``doc/failures.md``
    * - 19
      - The whole circuit's HD2 (-43.7 dBc at tt) was 20 dB above what the stage's rise and fall

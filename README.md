@@ -6,12 +6,13 @@ synthesis. A line of 32 current-starved inverters is locked by a delay-locked lo
 clock period, so its taps are 156.25 ps apart. Each selected tap steers a 40 uA unit current into
 a poly load, and with the taps chosen at t(n) = asin(y(n)/A)/(2 pi f) the load voltage follows
 a 17-step staircase sine. The 1 pF receiver input and the 800 ohm load smooth the steps. Selecting
-every tap gives a triangle. This release (0.1) is the whole circuit on transistors, judged on
-the schematic.
+every tap gives a triangle. This release (0.2) has the delay line, its tap gates, unit cells and
+tap buffers drawn as one matched array, checked in Magic and netgen and simulated from its
+extraction inside the whole circuit at every corner.
 
 ```
  clk --[clkrx]--clk0--[dummy]--[slice 0]--tap0--[slice 1]-- ... --[slice 31]--[slice 32]--tap32--[dummy]
-                                   |  stage, tap gate, unit cell  |                 |
+                                   |  stage, tap gate, unit cell, tap buffer  |      |
              tap0 --[tap_buffer]--ref                              +---> out <--[sum_load]-- vdd
             tap32 --[tap_buffer]--fb                                      |
                                    |                                    1 pF (receiver)
@@ -66,25 +67,26 @@ the mismatch work of release 0.2.
 
 ## Using it
 
-On a fresh machine of this project's kind (Debian with ngspice 45, the sky130A PDK under
-`$PDK_ROOT` and `signoff` on the path):
+On a fresh machine of this project's kind (Debian with ngspice 45, Magic, netgen, KLayout, the
+sky130A PDK under `$PDK_ROOT` and `signoff` on the path):
 
 ```
-make tone     # the whole circuit at typical, 130 cycles, prints its figures (about 7 minutes)
-make test     # what CI runs: the measurement tests, then signoff run signoff/maksin.toml
+make tone     # the whole circuit at typical with the extracted array, 130 cycles
+make test     # what CI runs: the Python tests, the array's GDS, then signoff run on both configurations
 ```
 
-`make blocks` runs the stage, loop, cell and charge-pump benches at typical. `make clock-stop`
-and `make triangle` are runs outside CI whose results are in `doc/runs.md`.
+`make gds` writes `build/gds/tap_array.gds` from `layout/tap_array.py`, and `make blocks` runs
+the stage, loop, cell, charge-pump and detector benches at typical. `make crossings`,
+`make clock-stop`, `make triangle` and `make duty` are runs outside CI whose results are in
+`doc/runs.md`. Python packages (numpy, pytest, matplotlib, klayout) go into `build/venv`, which
+`make venv` creates and every target puts first on PATH.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and not part
 of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. This
-release ends SIGNOFF OPEN: what fails is all on the list in `signoff/pending`, which CI prints.
-CI (`.ci/run`) installs numpy and pytest from PyPI and checks that ngspice, signoff and the PDK
-are present. Two whole runs of `.ci/run` in fresh clones
-took 800 s and 866 s on this 8-core machine. The tone bench on ff_cold is the longest single run, at about
-11 minutes, and sets the pace. On a 2-core machine we expect about three times as long, which has
-not been run.
+release ends SIGNOFF OPEN on both configurations: what fails is all on the list in
+`signoff/pending`, which CI prints.
+
+@@CI@@
 
 ## Pins
 
@@ -103,8 +105,9 @@ not been run.
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1; `maksin.sp`, `tap_slice.sp` and `tap_array.sp` are the levels above the leaf cells |
-| `benches/` | ngspice decks: `tone` (whole circuit), `stage`, `loop`, `cell`, `charge_pump`, `clock_stop`, and the tone measurement script |
-| `signoff/` | the locked limits, the configuration with the project's own rows and fault, and the pending list |
-| `tools/` | the generator of `cells/tap_array.sp` and the error-budget model |
-| `tests/` | tests of the measurement script, the budget model and the generator; planted faults |
-| `doc/` | design review, error budget, runs outside CI, design failures |
+| `layout/` | the klayout.db script that draws the array, and the script of its picture |
+| `benches/` | ngspice decks: `tone` (whole circuit), `array`, `stage`, `loop`, `cell`, `charge_pump`, `detector`, `clock_stop`, and the tone and array measurement scripts |
+| `signoff/` | the locked limits, the two configurations with the project's own rows and faults, and the pending list |
+| `tools/` | the error-budget model and the plot script |
+| `tests/` | tests of the measurement scripts and the budget model; planted faults |
+| `doc/` | design review, error budget, runs outside CI, design failures, the array's picture |

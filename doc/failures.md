@@ -98,3 +98,48 @@ fingered pmos 12% to 30% more, than one device of the full width.
 Fix: both are drawn as one finger, at 11689 um2 instead of 8378 um2, and the fundamental is
 244.9 mV at tt (array bench, extracted). The stage nmos (w=3) stays in two fingers, 1% to 5%
 low. A wider device must be drawn whole or listed as fingers in the schematic.
+
+## Span 3.6% short on ss_cold in the detector bench
+A bench of the tap buffers, detector and pump (`benches/detector.sp`, taps aligned, vc at the
+stage lock) read the span 179 ps short on ss_cold and 8 to 51 ps off on the other corners. Its
+split on ss_cold was 117 ps from the pump, 49 ps from the detector and 14 ps from the buffers.
+The pass gate in the pump's down drive narrowed the down pulse by 49 ps, because both of its
+devices lose their overdrive near mid-supply at 1.62 V and -40 C. The pass gate on fb in the
+detector made dn follow fb 67 ps later than up follows ref, for the same reason. Low-Vt or four
+times wider steering switches did not help. On ff_hot the 2/0.15 reset pull-up leaked 0.1 uA
+into vc, about 1 fC a cycle.
+Fix: the down drive is two inverters to the vc switch and a third to the dump switch, fb takes
+two inverters in the detector, the reset is one AOI gate, and the pull-up is 10/0.5 um (0.08 nA
+on ff_hot).
+
+## Stacked reset pull-up too weak
+A stack of two 2/0.15 pmos cut the ff_hot leak tenfold, but brought vc only to 1.13 V in the two
+reset cycles on ss_cold, and the start span read 92% (tone bench, 25 ps step, schematic).
+Fix: one 10/0.5 um device, which reaches 1.62 V on ss_cold.
+
+## Extracted line too slow to lock on the slow corners
+With the array drawn, the array bench at tt needed vc 0.2 V higher than on the schematic, and on
+ss_cold and ss_hot it could not reach a span of T/2 at all (loop bench: 113% and 107% of T/2 at
+vc = vdd). Each tap carries 4.4 fF of wire, about 40% more load than the schematic's gates.
+A converter and floor current 1.4 times stronger did not help on the slow corners, because
+there the stack itself, not the bias, sets the fastest span. The starving pmos was the slowest
+part: at 6, 9 and 12 um the extracted line reached 95%, 86% and 81% of T/2 on ss_cold (inverter
+nmos at 1/0.15). The longer inverter nmos of the fall-spread fix cost 17% there (98% at 12 um).
+Fix: starving pmos 12 um with its diodes at 3 um, inverter nmos back at 1/0.15, converter 6/0.5
+with about 3.3 kohm, floor 14 uA.
+
+## Detector bench off its bias after the converter change
+After the converter was made stronger, the detector bench's two short schematic lines reached
+T/64 a stage below its 0.4 V search floor, so vc sat at 0.40 V and the pump read -1.8% to
+-3.7%. The lines had none of the array's wire load.
+Fix: the bench carries the extracted wire loads (4.4 fF a tap, 35 fF on ref and fb) and
+searches from 0.2 V. vc then sits at 0.63 V to 0.86 V, near the lock of the whole circuit.
+
+## First span after reset 99% on ss_cold
+On the extracted array the first span after reset read 99% of T/2 on ss_cold against 85% in
+the cycles after it, and the measurement had even paired it with a stale edge (5%). The 33 unit
+sources load the reference node with about 5 pF, so vbn and vbp were still settling when reset
+ended, and the line sat near mid-supply without switching until 21 ns.
+Fix: vcdl_bias holds vbp at vss and vbn at vdd while rst is high, the largest starving current.
+The line then switches from 5 ns on, and the first span after reset is 74% (ss_cold,
+extracted, 40 ns run).

@@ -1,8 +1,58 @@
 # Runs outside CI
 
 These runs are longer than CI allows or judge behaviour that no row of the specification
-covers. Each was run once on the schematic at typical (tt, 1.8 V, 27 C) with the commands below,
-and its result is written down whether it passed or not.
+covers. Each was run once with the command named, and its result is written down whether it
+passed or not. Unless a section says otherwise, the whole circuit and the block benches use the
+extracted array of this release with the other blocks on the schematic.
+
+## Time step of the tone bench
+
+The locked span on ss_cold is the figure that moves most with the step, so the step was chosen
+there, at reltol 1e-3. The aim was a step whose half moves the span by less than 0.1% and HD3 by
+less than 0.5 dB.
+
+| Circuit | Step | Wall time | Span | HD3 (dBc) | HD2 (dBc) |
+|---|---|---|---|---|---|
+| schematic array, pump fixed, release 0.2 before the drawing | 50 ps | 684 s | -1.47% | -56.7 | -44.1 |
+| same | 25 ps | 970 s | -0.69% | -57.8 | -44.0 |
+| same | 12.5 ps | 1626 s | -0.74% | -58.2 | -44.7 |
+| schematic array with the inverter nmos at 1/0.3 um | 25 ps | 1127 s | -1.29% | -59.2 | -43.8 |
+| same | 12.5 ps | 2122 s | -0.96% | -59.7 | -43.8 |
+@@STEP@@
+
+On the first circuit halving 25 ps moved the span by 0.05% and HD3 by 0.45 dB, so 25 ps met the
+aim there, and the tone bench runs at 25 ps. On the second it moved the span by 0.33%, so the
+aim is not shown for every state of the circuit, and the item stays on the pending list. The
+wall times are from a shared machine with 4 to 15 jobs on 8 cores. At 12.5 ps the gap between
+tap 32 and tap 0 (-43.8 ps) agreed with the detector bench (-40.2 ps), while at 25 ps it read
+-61.5 ps. A 50 ps step reads the span about 0.8% shorter than 25 ps, which is why the first
+release's CI figure sat near the limit.
+
+## Crossings of the ranges
+
+`make crossings` runs the stage, loop, cell, charge-pump and detector benches, without
+mismatch, at four corners that the locked ones leave out: slow and cold at 1.98 V, fast and hot
+at 1.62 V, and the passives against the transistors (ss at 1.62 V and -40 C with res and cap
+low, ff at 1.98 V and 125 C with res and cap high).
+
+| Figure | ss_cold, 1.98 V | ff_hot, 1.62 V | ss_cold, passives low | ff_hot, passives high | Row |
+|---|---|---|---|---|---|
+| floor span (% of T/2) | 177.3 | 149.5 | 206.9 | 161.5 | 130 to 280 |
+| span at vc = vdd (% of T/2) | 49.5 | 55.5 | 78.2 | 42.1 | none |
+| vc at lock (V) | 0.820 | 0.647 | 0.873 | 0.651 | at most 1.27 |
+| loop gain at lock | 0.258 | 0.272 | 0.220 | 0.248 | at most 0.5 |
+| pump up against down (%) | 3.37 | 4.32 | 3.21 | 4.47 | at most 10 |
+| detector offset (% of T/2) | +0.21 | +0.17 | -0.30 | +0.20 | within 1 |
+| stage rise, fall delay at the corner's supply (ps) | 167.5, 142.1 | 129.6, 180.3 | 171.8, 139.7 | 129.7, 180.0 | none |
+| unit current (uA) | 40.55 | 39.49 | 40.23 | 39.68 | none |
+| cell current lost at 0.45 V (%) | 0.31 | 2.04 | 0.27 | 1.86 | at most 5 |
+
+Every block works at the crossings and every project row holds. The stage's rise and fall part
+most at the crossings of process and supply: 25 ps one way when slow and cold at 1.98 V and
+51 ps the other way when fast and hot at 1.62 V, against 25 ps in the budget for the duty of a
+tap. That asymmetry alternates from tap to tap and makes HD2 only. The stage bench's four-run
+trim left the span 2.7% off at ff_hot and 1.62 V, and its delays are scaled to T/2, so the
+figures hold. The run used `signoff sim benches/outside_ci.toml ... --samples 0` (no mismatch).
 
 ## Clock stopped and restarted without rst
 
@@ -10,6 +60,8 @@ and its result is written down whether it passed or not.
 602 ns to 802 ns (20 cycles), runs again, is held low from 1207 ns to 1407 ns, and runs again.
 rst is not asserted after power-up. A relock on 3T/2 would read as a span of 50%, because the
 tap 32 edge that follows a tap 0 edge would then belong to the cycle before.
+
+The run was made at tt on the first release's circuit (schematic, before the array was drawn):
 
 | When | Span (% of T/2) |
 |---|---|
@@ -20,33 +72,21 @@ tap 32 edge that follows a tap 0 edge would then belong to the cycle before.
 | 10, 20 and 40 cycles after the low stop | 99.7 |
 
 With the clock held high, the down flip-flop stays set and vc falls to 0 V, so the line sits at
-its floor span (184% of T/2 at tt in the loop bench). When the clock returns, the detector sees
-ref before fb, and the loop pulls the span back to T/2 within 20 cycles. With the clock held low
-neither flip-flop is set, vc holds at 0.77 V and the span does not move.
-
-The same run at ss_cold and ss_hot, where the floor span is longest, has not been made yet and is
-on the pending list.
+its floor span. When the clock returns, the detector sees ref before fb, and the loop pulls the
+span back to T/2 within 20 cycles. With the clock held low neither flip-flop is set, and the
+span does not move. The floor span of this release's extracted line is 162% to 207% of T/2
+(loop bench, five corners), inside the 130% to 280% that keeps the loop off 3T/2. The run on
+this release's circuit, and at ss_cold and ss_hot, has not been made, and it is on the pending
+list (about 60 core-minutes a corner on the extracted array).
 
 ## Triangle mode
 
 `make triangle` runs the tone bench with `tri` high, so all 32 cells switch. signoff sim then
-reports HD3 as missed, because the rows judge a sine; that is expected.
+reports HD3 as missed, because the rows judge a sine, which is expected.
 
-| Figure | Value |
-|---|---|
-| span error | -0.33% |
-| lock | 36 cycles |
-| fundamental | 355.5 mV peak |
-| HD3 | -24.5 dBc (the output pole smooths the ideal triangle's -19.1 dBc) |
-| HD2 | -44.6 dBc |
-| supply current | 1.63 mA |
-| lowest `out` | 0.907 V (highest 1.656 V) |
+@@TRI@@
 
-The waveform is a triangle with rounded corners (figure below). The lowest `out` at tt stays
-well above the 0.45 V down to which the cell keeps its current (row cell_headroom). The run on
-ss_hot, where the load is 19% higher, is on the pending list.
+## Clock duty
 
-![Tone and triangle at tt, and the span from power-up](tone_tt.png)
-
-The figure was drawn by `tools/plot_tone.py` from the records of the tone bench at tt in the
-sign-off run and of the triangle run above (schematic).
+`make duty` runs the tone bench at tt with a 48% and a 52% clock. It has not been run in this
+release and is on the pending list. By the plan, a 1% duty error at tap 0 is a 2% span error.
