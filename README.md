@@ -22,48 +22,62 @@ extraction inside the whole circuit at every corner.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) in ngspice 45, from the
-sign-off run `signoff run signoff/maksin.toml` of this release. Typical is tt, 1.8 V, 27 C. The
-corners are ss at 1.62 V and ff at 1.98 V, each at -40 C and 125 C with the passives at the
-matching extreme.
+Every figure below comes from the sign-off run of this release (`signoff run` on
+`signoff/tap_array.toml` and `signoff/maksin.toml`, as `.ci/run` calls it) in ngspice 45. In
+the whole-circuit benches the array (delay line, tap gates, unit cells and tap buffers) is the
+netlist extracted from its layout, with capacitance only, and the other blocks (clock receiver,
+detector, charge pump, bias blocks and load) are their schematics with estimated wire loads;
+signoff's own lines call such a run "on the schematic", because not every block is drawn.
+Typical is tt, 1.8 V, 27 C. The corners are ss at 1.62 V and ff at 1.98 V, each at -40 C and
+125 C with the passives at the matching extreme. Worst figure over the five corners unless the
+row is at typical only.
 
-Worst figure over the five corners unless the row is at typical only. "Schematic" means the
-transistor netlists of `cells/` with estimated wire loads; "run" is the bench of that sign-off run.
-
-| Row | Limit | Value | Corner | From | Run |
+| Row | Limit | Value | Worst corner | From | Bench |
 |---|---|---|---|---|---|
-| DLL span error (span) | within 3% | -2.72% (-0.17% to -2.72%) | ss_cold | schematic | tone |
-| Lock time (lock_time) | at most 100 cycles | 59 cycles (29 to 59) | ss_cold | schematic | tone |
-| Start span (dll_start) | at most 90% of T/2 | 74.0% | ss_hot | schematic | tone |
-| Span ripple (dll_ripple) | at most 1% | 0.0004% | ss_cold | schematic | tone |
-| Function at typical (function_typical, HD3) | at most -32 dBc | -62.6 dBc | tt | schematic | tone |
-| Fundamental (amplitude) | 180 to 320 mV | 209.7 to 276.0 mV | ff_cold, ss_hot | schematic | tone |
-| HD3 (hd3) | at most -32 dBc | -46.2 dBc | ss_cold | schematic | tone |
-| HD2 (hd2) | at most -26 dBc | -43.7 dBc | ff_cold | schematic | tone |
-| Supply current (supply_current) | at most 2.2 mA | 0.99 mA | tt | schematic | tone |
-| HD3 stretch (hd3_typical_stretch) | at most -40 dBc | -62.6 dBc | tt | schematic | tone |
-| HD2 stretch (hd2_typical_stretch) | at most -35 dBc | -43.7 dBc | tt | schematic | tone |
-| Stage rise spread (stage_rise_mismatch, stretch) | sigma/mean at most 3% | 2.47% | tt, 1.62 V, 30 samples | schematic | stage |
-| Stage fall spread (stage_fall_mismatch, stretch) | sigma/mean at most 3% | 4.29%, missed | tt, 1.62 V, 30 samples | schematic | stage |
-| Cell current spread (cell_current_mismatch, stretch) | sigma/mean at most 1% | 1.46%, missed | tt, 1.62 V, 30 samples | schematic | cell |
+| DLL span error (span) | within 3% | -0.08% to +0.62% | ss_hot | extracted array | tone |
+| Lock time (lock_time) | at most 100 cycles | 30 to 56 cycles | ss_cold | extracted array | tone |
+| Start span (dll_start) | at most 90% of T/2 | 34.7% to 73.8% | ss_cold | extracted array | tone |
+| Span ripple (dll_ripple) | at most 1% | under 0.0001% | | extracted array | tone |
+| Function at typical (function_typical, HD3) | at most -32 dBc | -50.5 dBc | tt | extracted array | tone |
+| Fundamental (amplitude) | 180 to 320 mV | 208.6 to 275.5 mV | ff_cold, ss_hot | extracted array | tone |
+| HD3 (hd3) | at most -32 dBc | -51.7 to -48.2 dBc | ff_cold | extracted array | tone |
+| HD2 (hd2) | at most -26 dBc | -45.1 to -41.9 dBc | ss_cold | extracted array | tone |
+| Supply current (supply_current) | at most 2.2 mA | 1.11 mA | tt | extracted array | tone |
+| HD3 stretch (hd3_typical_stretch) | at most -40 dBc | -50.5 dBc | tt | extracted array | tone |
+| HD2 stretch (hd2_typical_stretch) | at most -35 dBc | -43.4 dBc | tt | extracted array | tone |
+| Stage rise spread (stage_rise_mismatch, stretch) | sigma/mean at most 3% | 1.63% | tt, 1.62 V, 30 samples | extracted array | stage |
+| Stage fall spread (stage_fall_mismatch, stretch) | sigma/mean at most 3% | 3.38%, missed | tt, 1.62 V, 30 samples | extracted array | stage |
+| Cell current spread (cell_current_mismatch, stretch) | sigma/mean at most 1% | 0.70% | tt, 1.62 V, 30 samples | schematic | cell |
+| Array HD3 (array_hd3, array configuration) | at most -32 dBc | -53.5 to -50.0 dBc | ff_cold | extracted array | array |
 | HD3 yield (hd3_yield) | at least 99% of 1000 draws | pending: the model is not built | | | |
 | Model against transistors (model_hd3) | within 4 dB | pending: the model is not built | | | |
 | Logic bench, reset test, flow (logic_*, flow_*) | 0 failures, 0 violations, slack at least 0 | pending: the controller is not built | | | |
 
 The project's own rows, from the same run:
 
-| Row | Limit | Value | Corner | Run |
-|---|---|---|---|---|
-| Floor span (loop_floor_span) | 130% to 280% of T/2 | 173.9% to 219.6% | ss_hot, ss_cold | loop |
-| Loop gain at lock (loop_gain) | at most 0.5 | 0.17 to 0.48 | ff_cold worst | loop |
-| vc at lock (loop_headroom) | at most 1.27 V | 0.69 V to 0.89 V | ss_cold worst | loop |
-| Pump up against down (pump_match) | within 10% | 3.2% to 6.1% | ff_hot worst | charge_pump |
-| Cell current lost at 0.45 V (cell_headroom) | at most 5% | 0.3% to 2.7% | ss_hot worst | cell |
+| Row | Limit | Value | Worst corner | From | Bench |
+|---|---|---|---|---|---|
+| Floor span (loop_floor_span) | 130% to 280% of T/2 | 161.5% to 206.8% | ff_hot, ss_cold | extracted array | loop |
+| Loop gain at lock (loop_gain) | at most 0.5 | 0.13 to 0.43 | ff_cold | extracted array | loop |
+| vc at lock (loop_headroom) | at most 1.27 V | 0.64 V to 0.90 V | ss_cold | extracted array | loop |
+| Pump up against down (pump_match) | within 10% | 3.2% to 4.7% | ss_hot | schematic | charge_pump |
+| Detector and pump offset (detector_offset) | within 1% of T/2 | -0.30% to +0.62% | ff_cold | schematic, array wire loads | detector |
+| Cell current lost at 0.45 V (cell_headroom) | at most 5% | 0.3% to 2.7% | ss_hot | schematic | cell |
 
-The stretch rows of the stage fall delay and the cell current are missed. The fall spread comes
-from the nmos starving device (0.75 um2), and the cell figure includes the spread of the bias
-diode that every cell shares. Both are stretch rows and gate nothing; their next step is part of
-the mismatch work of release 0.2.
+The stage's fall spread misses its stretch row. Its cause is the inverter's nmos, whose longer
+gate fixed the spread on the schematic but made the extracted line too slow to start short on
+ss_cold, so the row stays missed (four attempts in `doc/failures.md`). The cell row judges one
+cell against the mean of four cells on one bias, divided by sqrt(3/4), so the spread of the bias
+diode that all cells share, which only moves the amplitude, is not counted. The stage bench
+likewise trims vc in each sample for a span of T/2 and scales stage 16's delays to that span.
+
+The array is 385 um by 36 um (13999 um2, `tap_array.area_um2` of the run) with 1883 fF of
+extracted wiring. It passes Magic's full DRC and the kit's KLayout deck, and netgen matches it
+to `cells/tap_array.sp`. The planted layout fault (odd slices drawn with the even gate) is
+caught by LVS, and the planted circuit fault (degeneration resistor ten times short) by the
+loop gain row.
+
+![The drawn tap array, whole and its left end](doc/tap_array_layout.png)
 
 ## Using it
 
@@ -82,9 +96,9 @@ the stage, loop, cell, charge-pump and detector benches at typical. `make crossi
 `make venv` creates and every target puts first on PATH.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and not part
-of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. This
-release ends SIGNOFF OPEN on both configurations: what fails is all on the list in
-`signoff/pending`, which CI prints.
+of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. In this
+release the array's configuration ends SIGNOFF PASS and the whole circuit's SIGNOFF OPEN, where
+what fails is all on the list in `signoff/pending`, which CI prints.
 
 @@CI@@
 
@@ -95,7 +109,7 @@ release ends SIGNOFF OPEN on both configurations: what fails is all on the list 
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | clk | in | 100 MHz square clock, 50% duty (the span follows the high time) |
 | iref | in | 20 uA reference current, sunk to vss inside |
-| rst | in | high for at least two cycles after power-up; pulls vc to vdd |
+| rst | in | high for at least two cycles after power-up; pulls vc to vdd and holds the starving rails at full current |
 | en[31:0] | in | static tap mask, 0x0B77DDA0 for the sine |
 | tri | in | static, high selects every tap (triangle) |
 | out | out | tone, about 270 mV below vdd on average, into the 1 pF receiver input |

@@ -84,7 +84,27 @@ list (about 60 core-minutes a corner on the extracted array).
 `make triangle` runs the tone bench with `tri` high, so all 32 cells switch. signoff sim then
 reports HD3 as missed, because the rows judge a sine, which is expected.
 
-@@TRI@@
+| Figure | tt | ss_hot |
+|---|---|---|
+| span error | +0.56% | +0.67% |
+| lock | 37 cycles | 54 cycles |
+| fundamental | 350.3 mV peak | 389.8 mV peak |
+| HD3 | -24.4 dBc | -26.4 dBc |
+| HD2 | -42.9 dBc | -31.3 dBc |
+| supply current | 1.75 mA | 1.74 mA |
+| lowest `out`, last 16 cycles | 0.915 V | 0.611 V |
+
+The triangle has rounded corners from the output pole (figure below), and the pole smooths the
+ideal triangle's HD3 of -19.1 dBc. On ss_hot, where the load is 19% high, `out` falls to
+0.61 V, still above the 0.45 V down to which a cell keeps its current within 2.7% (row
+cell_headroom on ss_hot). Its HD2 of -31.3 dBc comes from the bottom of the swing, where the
+cells lose some current. The run was `make triangle` on the extracted array.
+
+![Tone and triangle at tt, and the span from power-up](tone_tt.png)
+
+The figure was drawn by `tools/plot_tone.py` from the tone bench's record at tt in the sign-off
+run and the triangle run at tt above (extracted array). Its span trace pairs each tap 0 edge
+with the next tap 32 edge, so its first two points, during the supply ramp, are not spans.
 
 ## Clock duty
 
