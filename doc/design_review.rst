@@ -132,11 +132,10 @@ on the extracted array unless the row says schematic.
        to 3.10% short at 10 ps to 20 ps, so the span row failed on a converged run and CI's
        figure depended on its step.
      - serious
-     - The tone bench runs at a 25 ps maximum step. On the array before it was drawn (schematic),
-       halving 25 ps moved the ss_cold span by 0.05% and HD3 by 0.45 dB, within the 0.1% and
-       0.5 dB aimed at. On the next state of the circuit it moved the span by 0.33%, so
-       convergence is not shown for the drawn array. The runs are in ``doc/runs.md``, and the
-       item stays on the pending list.
+     - The tone bench runs at a 25 ps maximum step. On this release's circuit with the
+       extracted array, halving it moved the ss_cold span by 0.004% and HD3 by 0.1 dB, within
+       the 0.1% and 0.5 dB aimed at. The runs, and an earlier state of the circuit where 25 ps
+       was not enough, are in ``doc/runs.md``.
      - the convergence runs in ``doc/runs.md``; row span at every corner
    * - 16
      - The pump's 1.5 fC a cycle explained only about 80 ps of the 136 ps short span on

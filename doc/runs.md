@@ -18,14 +18,16 @@ less than 0.5 dB.
 | same | 12.5 ps | 1626 s | -0.74% | -58.2 | -44.7 |
 | schematic array with the inverter nmos at 1/0.3 um | 25 ps | 1127 s | -1.29% | -59.2 | -43.8 |
 | same | 12.5 ps | 2122 s | -0.96% | -59.7 | -43.8 |
-@@STEP@@
+| extracted array, this release | 25 ps | about 2100 s | -0.084% | -51.7 | -41.9 |
+| same | 12.5 ps | about 4100 s | -0.080% | -51.8 | -42.3 |
 
-On the first circuit halving 25 ps moved the span by 0.05% and HD3 by 0.45 dB, so 25 ps met the
-aim there, and the tone bench runs at 25 ps. On the second it moved the span by 0.33%, so the
-aim is not shown for every state of the circuit, and the item stays on the pending list. The
-wall times are from a shared machine with 4 to 15 jobs on 8 cores. At 12.5 ps the gap between
-tap 32 and tap 0 (-43.8 ps) agreed with the detector bench (-40.2 ps), while at 25 ps it read
--61.5 ps. A 50 ps step reads the span about 0.8% shorter than 25 ps, which is why the first
+On the circuit of this release, with the extracted array, halving 25 ps moved the span by
+0.004% and HD3 by 0.1 dB, within the aim, so the tone bench runs at 25 ps. The 25 ps run is the
+sign-off run's ss_cold tone, and the 12.5 ps run is the same deck with the step halved
+(`signoff sim signoff/maksin.toml tone --corner ss_cold`, step edited in a copy). On the second
+schematic circuit halving had moved the span by 0.33%, so the check belongs to each state of
+the circuit, not to the step alone. Wall times are from a shared machine with 4 to 15 jobs on 8
+cores. A 50 ps step read the span about 0.8% shorter than 25 ps, which is why the first
 release's CI figure sat near the limit.
 
 ## Crossings of the ranges
