@@ -100,7 +100,16 @@ of this repository. Its last line is the verdict, and only SIGNOFF PASS is signe
 release the array's configuration ends SIGNOFF PASS and the whole circuit's SIGNOFF OPEN, where
 what fails is all on the list in `signoff/pending`, which CI prints.
 
-@@CI@@
+CI (`.ci/run`) installs make, patch and python3-venv by apt where they are missing, creates
+`build/venv` with numpy, pytest, matplotlib and klayout from PyPI, checks that ngspice, signoff,
+Magic, netgen, KLayout and the PDK are present, and runs `make test`. The last clean-clone run of
+`.ci/run` took 2454 s on this 8-core machine, with other simulations sharing it, and used 210 core-minutes of processor
+time (the `times` that it prints at its end). The five tone runs on the extracted array take
+about 35 minutes each on one core, three times the schematic's, and set the pace. That is over
+the 180 core-minutes aimed at, and on a 2-core machine one run would take at least
+105 minutes, close to CI's 120. This has not been run on 2 cores, and it stands on
+the pending list (ci_budget). The next step is a reduced extracted netlist for the whole-circuit
+runs.
 
 ## Pins
 
