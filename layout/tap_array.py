@@ -306,6 +306,18 @@ def bulge(pen, x_out, x_side, low, high):
     pen.box("li", x_side - 0.085, low - 0.085, x_side + 0.085, high + 0.085)
 
 
+def nor2(pen, x, p_width, n_width, out):
+    """Two-input nor: series pmos to vdd, parallel nmos whose two drains meet on met1."""
+    p, gates, _ = pen.mos(x, Y_P, p_width, [LOGIC_L] * 2, [out, None, "vdd"])
+    n, _, _ = pen.mos(x, Y_N - n_width, n_width, [LOGIC_L] * 2, [out, "vss", out])
+    to_vdd(pen, p[2], Y_P + p_width)
+    to_vss(pen, n[1], Y_N - n_width)
+    for strip in (n[0], n[2]):
+        pen.mcon(strip, Y_N - n_width / 2)
+    pen.hline("met1", n[0] - 0.13, n[2] + 0.13, Y_N - n_width / 2, 0.23)
+    return p, gates
+
+
 def logic(pen, odd):
     """Driver, tap nand (even) or nor (odd), select inverter and select nor; drops to the unit cell."""
     # switch driver
@@ -333,13 +345,7 @@ def logic(pen, odd):
         pen.contact(X_SEL - 0.33, LT)
         li_bridge(pen, X_SEL - 0.33, X_SEL, LT, 0.35)
     else:
-        p, gates, _ = pen.mos(x, Y_P, NOR_P_W, [LOGIC_L] * 2, ["on", None, "vdd"])
-        n, _, _ = pen.mos(x, Y_N - NOR_N_W, NOR_N_W, [LOGIC_L] * 2, ["on", "vss", "on"])
-        to_vdd(pen, p[2], Y_P + NOR_P_W)
-        to_vss(pen, n[1], Y_N - NOR_N_W)
-        for strip in (n[0], n[2]):
-            pen.mcon(strip, Y_N - NOR_N_W / 2)
-        pen.hline("met1", n[0] - 0.13, n[2] + 0.13, Y_N - NOR_N_W / 2, 0.23)
+        p, gates = nor2(pen, x, NOR_P_W, NOR_N_W, "on")
         selb, tap = gates
         pen.contact(centre(selb), L4, up="met1")
         pen.hline("met1", centre(selb), X_SEL_SIDE, L4, 0.23)
@@ -361,13 +367,7 @@ def logic(pen, odd):
     pen.vline("met2", sel, Y_SW, L2, 0.2)
 
     # select nor; tri and en drop on met2
-    p, gates, _ = pen.mos(X_SEL_NOR, Y_P, SEL_P_W, [LOGIC_L] * 2, ["selb", None, "vdd"])
-    n, _, _ = pen.mos(X_SEL_NOR, Y_N - SEL_N_W, SEL_N_W, [LOGIC_L] * 2, ["selb", "vss", "selb"])
-    to_vdd(pen, p[2], Y_P + SEL_P_W)
-    to_vss(pen, n[1], Y_N - SEL_N_W)
-    for strip in (n[0], n[2]):
-        pen.mcon(strip, Y_N - SEL_N_W / 2)
-    pen.hline("met1", n[0] - 0.13, n[2] + 0.13, Y_N - SEL_N_W / 2, 0.23)
+    p, gates = nor2(pen, X_SEL_NOR, SEL_P_W, SEL_N_W, "selb")
     bulge(pen, p[0], X_SEL_SIDE, LT, L5)
     for gate in gates:
         column(pen, gate, Y_N, Y_P)
