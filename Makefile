@@ -7,9 +7,12 @@ VENV := build/venv
 # the benches' post scripts and the tests run on the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test venv unit gds signoff tone blocks clock-stop triangle duty crossings clean
+.PHONY: test venv unit gds signoff tone blocks clock-stop triangle duty crossings records clean
 
-test: venv unit gds signoff
+test: venv unit rtl-test model-test gds signoff
+
+include model/model.mk
+include rtl/rtl.mk
 
 venv: $(VENV)/.installed
 
@@ -25,7 +28,8 @@ gds:
 	mkdir -p build/gds
 	python3 layout/tap_array.py build/gds/tap_array.gds
 
-signoff:
+# the model and yield benches call the model's Verilator runner
+signoff: model-bin
 	$(SIGNOFF) run $(ARRAY_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
@@ -52,6 +56,15 @@ duty: venv gds
 
 crossings: gds
 	-$(SIGNOFF) sim $(OUTSIDE) stage loop cell charge_pump detector --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# model records from the model bench's parameters of the last sign-off run
+RECORDS_RUN ?= build/signoff/maksin
+
+records: venv model-bin
+	mkdir -p build/records
+	iverilog -g2012 -o build/records/print_masks.vvp rtl/maksin_pkg.sv tools/print_masks.sv
+	python3 tools/model_records.py $(RECORDS_RUN) > build/records/records.md
+	cat build/records/records.md
 
 clean:
 	rm -rf build

@@ -220,7 +220,11 @@ on the extracted array unless the row says schematic.
        cores.
      - serious
      - CI is budgeted in core-minutes and written in the README. The stage, loop and array
-       benches trim with a secant search of four runs in place of a nine-run bisection.
+       benches trim with a secant search of four runs in place of a nine-run bisection. Every
+       sign-off simulation uses ngspice's KLU solver, which ran the tone bench at tt in 16.5
+       minutes against 28 with the default solver, with the same figures to six digits. The
+       model bench's whole-circuit run starts near lock and lasts 24 cycles, and the yield bench
+       trims with three runs.
      - the README's CI figures
    * - 2.3
      - Once the array is listed with its layout, its children leave the cell list, so a deck
@@ -230,3 +234,29 @@ on the extracted array unless the row says schematic.
      - ``tap_array.sp`` and the cell bench include the files of the children they use, and
        the layout fault's entry rebuilds the GDS (``build = "make gds"``).
      - the cell bench and LVS in CI; the fault odd_slice_even_gate
+   * - 2.1
+     - A model fed the pump's offset alone misses the span error that the tap buffers and tap
+       0's duty add. On ss_hot a span input 0.4% off moves the model's HD3 by 5 dB, beyond the
+       4 dB row.
+     - serious
+     - The model bench takes the span error from a short locked loop (receiver, extracted
+       array with its tap buffers, detector and pump, vc started at the array's trim) and prints
+       the pump's own offset beside it. Tap times are scaled to the array's own tap 32. At tt
+       the loop deck read +0.362% and the whole circuit +0.367%, and the pump alone +0.41%.
+     - rows model_hd3 (model bench) and span (tone bench)
+   * - 2.4
+     - A unit cell at half width, as the fault that moves a model figure, leaves the yield met
+       and is caught only by rerunning the whole circuit at five corners.
+     - moderate
+     - The model fault is a slip in the pump's steering: the up switch drawn at w=20 for w=2.
+       It moves the span error that the model takes in, and the detector bench reads 0.9% to
+       2.9% of T/2 with it, outside the 1% row at four corners.
+     - fault wide_up_switch, row detector_offset at five corners
+   * - 2.5
+     - A sign error in y(n), as the logic fault, changes no mask, because every mask is
+       symmetric about tap 16, so the logic bench would pass.
+     - moderate
+     - The logic fault is an off-by-one in the tap index (N = 17 then gives 0x16EFBB40), which
+       the logic bench's own table of masks catches. The package's tests check the step times
+       t(n), which a wrong sign in y(n) reverses.
+     - fault tap_index_off_by_one, row logic_bench; the package tests in ``make rtl-test``

@@ -1,0 +1,126 @@
+Maksin yield input, stage and cell spread of one extracted array with its mismatch
+.include signoff_header.spice
+.include signoff_cells.spice
+
+* 100 MHz clock through 50 ohm; vhold lifts it to vdd for the cell currents
+.param vcx=1.0
+vsupply vdd 0 {vdd}
+vrefsupply refsupply 0 {vdd}
+iref refsupply iref 20u
+vvc vc 0 {vcx}
+vclk clksource 0 pulse(0 {vdd} 0.4n 100p 100p 4.9n 10n)
+vhold clkheld clksource 0
+rclk clkheld clk 50
+
+* every cell selected for the edges, one at a time for the currents
+ven0 en0 0 {vdd}
+ven1 en1 0 {vdd}
+ven2 en2 0 {vdd}
+ven3 en3 0 {vdd}
+ven4 en4 0 {vdd}
+ven5 en5 0 {vdd}
+ven6 en6 0 {vdd}
+ven7 en7 0 {vdd}
+ven8 en8 0 {vdd}
+ven9 en9 0 {vdd}
+ven10 en10 0 {vdd}
+ven11 en11 0 {vdd}
+ven12 en12 0 {vdd}
+ven13 en13 0 {vdd}
+ven14 en14 0 {vdd}
+ven15 en15 0 {vdd}
+ven16 en16 0 {vdd}
+ven17 en17 0 {vdd}
+ven18 en18 0 {vdd}
+ven19 en19 0 {vdd}
+ven20 en20 0 {vdd}
+ven21 en21 0 {vdd}
+ven22 en22 0 {vdd}
+ven23 en23 0 {vdd}
+ven24 en24 0 {vdd}
+ven25 en25 0 {vdd}
+ven26 en26 0 {vdd}
+ven27 en27 0 {vdd}
+ven28 en28 0 {vdd}
+ven29 en29 0 {vdd}
+ven30 en30 0 {vdd}
+ven31 en31 0 {vdd}
+xclkrx vdd 0 clk clk0 clkrx
+xarray vdd 0 clk0 vbn vbp iref vcas en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 0 out ref fb tap_array
+xvb vdd 0 vc iref vbn vbp 0 vcdl_bias
+xcb vdd 0 iref vcas icp cell_bias
+vicp icp vdd 0
+vout out 0 {vdd-0.27}
+cvbn vbn 0 10f
+cvbp vbp 0 10f
+cref ref 0 15f
+cfb fb 0 15f
+
+.save v(vdd) i(vout) v(clk) v(xarray.tap0) v(xarray.tap1) v(xarray.tap2) v(xarray.tap3) v(xarray.tap4) v(xarray.tap5) v(xarray.tap6) v(xarray.tap7) v(xarray.tap8) v(xarray.tap9) v(xarray.tap10) v(xarray.tap11) v(xarray.tap12) v(xarray.tap13) v(xarray.tap14) v(xarray.tap15) v(xarray.tap16) v(xarray.tap17) v(xarray.tap18) v(xarray.tap19) v(xarray.tap20) v(xarray.tap21) v(xarray.tap22) v(xarray.tap23) v(xarray.tap24) v(xarray.tap25) v(xarray.tap26) v(xarray.tap27) v(xarray.tap28) v(xarray.tap29) v(xarray.tap30) v(xarray.tap31) v(xarray.tap32) v(xarray.xs0_on) v(xarray.xs0_onb) v(xarray.xs1_on) v(xarray.xs1_onb) v(xarray.xs2_on) v(xarray.xs2_onb) v(xarray.xs3_on) v(xarray.xs3_onb) v(xarray.xs4_on) v(xarray.xs4_onb) v(xarray.xs5_on) v(xarray.xs5_onb) v(xarray.xs6_on) v(xarray.xs6_onb) v(xarray.xs7_on) v(xarray.xs7_onb) v(xarray.xs8_on) v(xarray.xs8_onb) v(xarray.xs9_on) v(xarray.xs9_onb) v(xarray.xs10_on) v(xarray.xs10_onb) v(xarray.xs11_on) v(xarray.xs11_onb) v(xarray.xs12_on) v(xarray.xs12_onb) v(xarray.xs13_on) v(xarray.xs13_onb) v(xarray.xs14_on) v(xarray.xs14_onb) v(xarray.xs15_on) v(xarray.xs15_onb) v(xarray.xs16_on) v(xarray.xs16_onb) v(xarray.xs17_on) v(xarray.xs17_onb) v(xarray.xs18_on) v(xarray.xs18_onb) v(xarray.xs19_on) v(xarray.xs19_onb) v(xarray.xs20_on) v(xarray.xs20_onb) v(xarray.xs21_on) v(xarray.xs21_onb) v(xarray.xs22_on) v(xarray.xs22_onb) v(xarray.xs23_on) v(xarray.xs23_onb) v(xarray.xs24_on) v(xarray.xs24_onb) v(xarray.xs25_on) v(xarray.xs25_onb) v(xarray.xs26_on) v(xarray.xs26_onb) v(xarray.xs27_on) v(xarray.xs27_onb) v(xarray.xs28_on) v(xarray.xs28_onb) v(xarray.xs29_on) v(xarray.xs29_onb) v(xarray.xs30_on) v(xarray.xs30_onb) v(xarray.xs31_on) v(xarray.xs31_onb)
+.tran 20p 30.4n 0 20p
+.control
+set num_threads=1
+* One secant step of vc towards a span of 5 ns in the third cycle is enough, because the
+* spread is read relative to the mean stage delay.
+set va = 1.0
+set vb = 0.8
+alterparam vcx = $va
+reset
+run
+meas tran supply find v(vdd) at=1n
+let half = supply/2
+set threshold = "$&half"
+set vtop = "$&supply"
+meas tran t0 when v(xarray.tap0)=$threshold rise=3
+meas tran t32 when v(xarray.tap32)=$threshold rise=1 from=$&t0
+let speed = 1/(t32 - t0)
+set sa = "$&speed"
+alterparam vcx = $vb
+reset
+run
+meas tran t0 when v(xarray.tap0)=$threshold rise=3
+meas tran t32 when v(xarray.tap32)=$threshold rise=1 from=$&t0
+let speed = 1/(t32 - t0)
+set sb = "$&speed"
+let next = $vb + (2e8 - $sb)*($vb - $va)/($sb - $sa)
+if next < 0.3
+  let next = 0.3
+end
+if next > $vtop
+  let next = $vtop
+end
+set vc_trim = "$&next"
+
+* four cycles at the trim, the last two of which are read
+alterparam vcx = $vc_trim
+reset
+tran 20p 40.4n 0 20p
+let vc_trim_v = $vc_trim
+print vc_trim_v
+set wr_singlescale
+set wr_vecnames
+wrdata array_mismatch.dat v(clk) v(xarray.tap0) v(xarray.tap1) v(xarray.tap2) v(xarray.tap3) v(xarray.tap4) v(xarray.tap5) v(xarray.tap6) v(xarray.tap7) v(xarray.tap8) v(xarray.tap9) v(xarray.tap10) v(xarray.tap11) v(xarray.tap12) v(xarray.tap13) v(xarray.tap14) v(xarray.tap15) v(xarray.tap16) v(xarray.tap17) v(xarray.tap18) v(xarray.tap19) v(xarray.tap20) v(xarray.tap21) v(xarray.tap22) v(xarray.tap23) v(xarray.tap24) v(xarray.tap25) v(xarray.tap26) v(xarray.tap27) v(xarray.tap28) v(xarray.tap29) v(xarray.tap30) v(xarray.tap31) v(xarray.tap32) v(xarray.xs0_on) v(xarray.xs0_onb) v(xarray.xs1_on) v(xarray.xs1_onb) v(xarray.xs2_on) v(xarray.xs2_onb) v(xarray.xs3_on) v(xarray.xs3_onb) v(xarray.xs4_on) v(xarray.xs4_onb) v(xarray.xs5_on) v(xarray.xs5_onb) v(xarray.xs6_on) v(xarray.xs6_onb) v(xarray.xs7_on) v(xarray.xs7_onb) v(xarray.xs8_on) v(xarray.xs8_onb) v(xarray.xs9_on) v(xarray.xs9_onb) v(xarray.xs10_on) v(xarray.xs10_onb) v(xarray.xs11_on) v(xarray.xs11_onb) v(xarray.xs12_on) v(xarray.xs12_onb) v(xarray.xs13_on) v(xarray.xs13_onb) v(xarray.xs14_on) v(xarray.xs14_onb) v(xarray.xs15_on) v(xarray.xs15_onb) v(xarray.xs16_on) v(xarray.xs16_onb) v(xarray.xs17_on) v(xarray.xs17_onb) v(xarray.xs18_on) v(xarray.xs18_onb) v(xarray.xs19_on) v(xarray.xs19_onb) v(xarray.xs20_on) v(xarray.xs20_onb) v(xarray.xs21_on) v(xarray.xs21_onb) v(xarray.xs22_on) v(xarray.xs22_onb) v(xarray.xs23_on) v(xarray.xs23_onb) v(xarray.xs24_on) v(xarray.xs24_onb) v(xarray.xs25_on) v(xarray.xs25_onb) v(xarray.xs26_on) v(xarray.xs26_onb) v(xarray.xs27_on) v(xarray.xs27_onb) v(xarray.xs28_on) v(xarray.xs28_onb) v(xarray.xs29_on) v(xarray.xs29_onb) v(xarray.xs30_on) v(xarray.xs30_onb) v(xarray.xs31_on) v(xarray.xs31_onb)
+
+* each cell alone, clock held high so that its tap keeps it on, at two levels of out
+alter vhold dc = $vtop
+let level = $vtop - 0.27
+let upper = level + 0.05
+set at_level = "$&level"
+set at_upper = "$&upper"
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alter ven$k dc = 0
+end
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alter ven$k dc = $vtop
+  alter vout dc = $at_level
+  op
+  let current = -i(vout)
+  set weight = "$&current"
+  alter vout dc = $at_upper
+  op
+  let current = -i(vout)
+  alter ven$k dc = 0
+  echo cell$k = $weight $&current
+end
+.endc
+.end

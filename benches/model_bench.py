@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Real-number model fed by block decks at one corner, against the whole circuit on transistors."""
+
+import os
+import sys
+
+import numpy as np
+
+import model_decks as decks
+from tone_measure import MeasureError, dbc, harmonics, read_record, rising_edges
+
+LOOP_CYCLES = 20
+TONE_CYCLES = 24
+JUDGED = 16
+
+
+def pump_offset(folder):
+    """The detector bench's deck, run here on this corner's netlist without the array.
+
+    That deck builds its two short lines from the schematic slices, so the extracted
+    tap_array is left out of the netlist that it reads.
+    """
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read()
+    blocks, keep = [], True
+    for line in netlist.splitlines():
+        lowered = line.lower().split()
+        if lowered[:2] == [".subckt", "tap_array"]:
+            keep = False
+        if keep:
+            blocks.append(line)
+        if lowered[:2] == [".ends", "tap_array"] or (not keep and lowered[:1] == [".ends"]):
+            keep = True
+    with open(os.path.join(folder, "signoff_blocks.spice"), "w") as handle:
+        handle.write("\n".join(blocks) + "\n")
+
+    source = os.path.join(decks.ROOT, "benches", "detector.sp")
+    with open(source) as handle:
+        lines = handle.read().splitlines()
+    body = [line.replace(".include ../", f".include {decks.ROOT}/") for line in lines[1:]]
+    copy = os.path.join(folder, "detector.sp")
+    with open(copy, "w") as handle:
+        handle.write("\n".join([lines[0], ".include signoff_header.spice",
+                                ".include signoff_blocks.spice"] + body) + "\n")
+    return decks.ngspice(folder, copy, ["span_offset_pct"])["span_offset_pct"]
+
+
+def whole_circuit(folder, vdd):
+    path = os.path.join(folder, "tone_near_lock.dat")
+    names, data = read_record(path)
+    time = data[:, 0]
+    tap0 = decks.column(names, data, "v(xdut.xarray.tap0)")
+    tap32 = decks.column(names, data, "v(xdut.xarray.tap32)")
+    out = decks.column(names, data, "v(out)")
+    start = time[-1] - JUDGED * decks.PERIOD
+    starts = rising_edges(time, tap0, vdd / 2)
+    finishes = rising_edges(time, tap32, vdd / 2)
+    spans = [decks.first_after(finishes, at, "tap32 rise") - at
+             for at in starts if start <= at < time[-1] - decks.PERIOD / 2]
+    if len(spans) < JUDGED - 1:
+        raise MeasureError(f"{len(spans)} spans in the judged cycles of {path}")
+    spans = np.array(spans)
+    half = decks.PERIOD / 2
+    fundamental, second, third = harmonics(time, out, decks.PERIOD, JUDGED)
+    return {"span_error_pct": 100 * (spans.mean() - half) / half,
+            "span_ripple_pct": 100 * np.ptp(spans) / half,
+            "fundamental_mv": 1e3 * fundamental,
+            "hd2_dbc": dbc(second, fundamental),
+            "hd3_dbc": dbc(third, fundamental)}
+
+
+def run():
+    folder = decks.run_folder()
+    vdd = decks.supply()
+
+    # tap and cell edges of the extracted array at its trimmed vc
+    trim = decks.ngspice(folder, decks.deck("array_timing.sp"), ["vc_trim_v"])
+    timing = decks.array_timing(os.path.join(folder, "array_timing.dat"), vdd)
+
+    # unit cell and load
+    cell = decks.ngspice(folder, decks.deck("cell_weight.sp"),
+                         ["out_level_v", "weight_ua", "gout_us"])
+    load = decks.ngspice(folder, decks.deck("load.sp"), ["load_ohm", "load_pf"])
+
+    # span error and tap 0 duty of the locked loop, started at the trim
+    decks.write_inputs(folder, vc_start=trim["vc_trim_v"], cycles=LOOP_CYCLES)
+    decks.ngspice(folder, decks.deck("loop_span.sp"))
+    spans, highs = decks.loop_spans(os.path.join(folder, "loop_span.dat"), vdd)
+    names, data = read_record(os.path.join(folder, "loop_span.dat"))
+    vc_lock = float(decks.column(names, data, "v(vc)")[-1])
+    half = decks.PERIOD / 2
+    span_error = 100 * (spans[-3:].mean() - half) / half
+    span_drift = 100 * (spans[-1] - spans[-3]) / half
+    duty = highs[-3:].mean() / decks.PERIOD
+
+    pump = pump_offset(folder)
+
+    # model
+    parameters = os.path.join(folder, "model_parameters.txt")
+    decks.write_parameters(parameters, vdd, timing, duty, span_error, load["load_ohm"],
+                           load["load_pf"], cell["out_level_v"], cell["weight_ua"],
+                           cell["gout_us"])
+    model = decks.run_model(folder, [f"+params={parameters}", f"+mask={decks.MASK:08X}"],
+                            ["fundamental_mv", "hd2_dbc", "hd3_dbc", "hd5_dbc"])
+
+    # whole circuit, started at the loop's vc
+    decks.write_inputs(folder, vc_start=vc_lock, cycles=TONE_CYCLES)
+    decks.ngspice(folder, decks.deck("tone_near_lock.sp"))
+    tone = whole_circuit(folder, vdd)
+
+    decks.report([
+        ("hd3_dbc", model["hd3_dbc"]),
+        ("transistor_hd3_dbc", tone["hd3_dbc"]),
+        ("hd3_error_db", model["hd3_dbc"] - tone["hd3_dbc"]),
+        ("hd2_dbc", model["hd2_dbc"]),
+        ("transistor_hd2_dbc", tone["hd2_dbc"]),
+        ("fundamental_mv", model["fundamental_mv"]),
+        ("transistor_fundamental_mv", tone["fundamental_mv"]),
+        ("span_error_pct", span_error),
+        ("span_drift_pct", span_drift),
+        ("transistor_span_error_pct", tone["span_error_pct"]),
+        ("transistor_span_ripple_pct", tone["span_ripple_pct"]),
+        ("pump_offset_pct", pump),
+        ("tap0_duty_pct", 100 * duty),
+        ("vc_trim_v", trim["vc_trim_v"]),
+        ("load_ohm", load["load_ohm"]),
+        ("load_pf", load["load_pf"]),
+        ("weight_ua", cell["weight_ua"]),
+        ("gout_us", cell["gout_us"]),
+    ])
+
+
+if __name__ == "__main__":
+    sys.exit(decks.main_guard(run, "model_bench"))

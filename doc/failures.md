@@ -143,3 +143,43 @@ ended, and the line sat near mid-supply without switching until 21 ns.
 Fix: vcdl_bias holds vbp at vss and vbn at vdd while rst is high, the largest starving current.
 The line then switches from 5 ns on, and the first span after reset is 74% (ss_cold,
 extracted, 40 ns run).
+
+## Model runner printed figures after a failure
+The first Verilator build of the model's runner went on after `$finish` and `$fatal`. Given a
+tone's arguments only, it printed the tone's four figures, ran on into the yield branch, reported
+every missing yield argument, printed a pass share of nan and exited with status 0. Verilator
+acts on `$finish` and `$fatal` only at the end of the time step, and a `$fatal` after `$finish`
+is dropped, so the rest of the initial block still ran. Icarus stops at once, so the fault
+showed in Verilator only.
+Fix: every failure in the model and the runner goes through the model's fail task, which sets a
+flag before `$fatal`, and the runner prints a figure only while the flag is clear. The tone and
+the yield are separate branches. `model/tests/check_runner.sh` runs 21 bad inputs in both
+simulators and checks for a non-zero exit and no figure.
+
+## Model parameter file misread in Icarus
+Icarus read every key of the parameter file wrongly ("period_ns" became "pe"). It takes the
+string escape "\r" as a plain r, so r counted as a blank, and it compares strings in a case
+statement as vectors of different widths.
+Fix: blanks are tested by their byte codes and keys go through if chains. Both simulators read
+`model/tests/ideal.params` in `test_params`.
+
+## Model bench stopped on its own deck title
+The model bench's first run at tt stopped after the loop deck, because its check of the ngspice
+log for failures matched the word "error" in the deck's title ("span error of the locked loop").
+Fix: only lines that ngspice starts with "Error" or "Fatal", and its messages for a too small
+time step, a singular matrix or an aborted run, fail a deck.
+
+## Yield deck read no cell current
+The first yield deck printed empty cell currents, because its `.save` list held only node
+voltages, so `i(vout)` did not exist in the operating points. The cell conductance also came
+out negative, because the current at the higher out level was subtracted the wrong way round,
+and the model rejected the file.
+Fix: `i(vout)` is saved, and the conductance is the current at out + 50 mV less the current at
+out. A test of `cell_currents` checks the sign.
+
+## Jitter bench's noise runs aborted
+The first run of the jitter bench stopped every `.noise` with "no data saved for Noise
+analysis", and its slopes at mid-swing failed with "function 'deriv' currently not supported".
+Under the deck's `.save` list a noise run keeps no vector, and ngspice 45's meas has no DERIV.
+Fix: after its transients the deck runs `save all` (and `option sparse`, because KLU can't run
+`.noise`), and it reads each slope with meas find from a deriv() vector.

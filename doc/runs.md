@@ -63,23 +63,29 @@ figures hold. The run used `signoff sim benches/outside_ci.toml ... --samples 0`
 rst is not asserted after power-up. A relock on 3T/2 would read as a span of 50%, because the
 tap 32 edge that follows a tap 0 edge would then belong to the cycle before.
 
-The run was made at tt on the first release's circuit (schematic, before the array was drawn):
+The run was made on this release's circuit (extracted array, KLU solver, 50 ps step) at tt,
+ss_cold and ss_hot with `make clock-stop`:
 
-| When | Span (% of T/2) |
-|---|---|
-| before the stop | 99.7 |
-| 10 cycles after the high stop | 140.3 |
-| 20 cycles after the high stop | 100.3 |
-| 40 cycles after the high stop | 99.7 |
-| 10, 20 and 40 cycles after the low stop | 99.7 |
+| When | tt | ss_cold | ss_hot |
+|---|---|---|---|
+| before the stop | 100.5 | 97.3 | 98.9 |
+| 10 cycles after the high stop | 162.3 | 162.4 | 160.5 |
+| 20 cycles after the high stop | 102.6 | 103.9 | 110.1 |
+| 40 cycles after the high stop | 100.5 | 100.1 | 101.1 |
+| 10 cycles after the low stop | 100.5 | 100.1 | 100.8 |
+| 20 cycles after the low stop | 100.5 | 100.0 | 100.6 |
+| 40 cycles after the low stop | 100.5 | 100.0 | 100.3 |
+| vc at the end of the high stop (V) | under 1e-6 | under 1e-6 | under 1e-6 |
 
-With the clock held high, the down flip-flop stays set and vc falls to 0 V, so the line sits at
-its floor span. When the clock returns, the detector sees ref before fb, and the loop pulls the
-span back to T/2 within 20 cycles. With the clock held low neither flip-flop is set, and the
-span does not move. The floor span of this release's extracted line is 162% to 207% of T/2
-(loop bench, five corners), inside the 130% to 280% that keeps the loop off 3T/2. The run on
-this release's circuit, and at ss_cold and ss_hot, has not been made, and it is on the pending
-list (about 60 core-minutes a corner on the extracted array).
+The spans are in % of T/2, measured on the first cycle after the time named. With the clock held
+high, the down flip-flop stays set and vc falls to 0 V, so the line sits at its floor span. When
+the clock returns, the detector sees ref before fb, and the loop pulls the span back to T/2
+within 40 cycles at every corner, never to 3T/2 (which would read 50%). With the clock held low
+neither flip-flop is set, and the span barely moves. The spans before the stop read 97% to
+101% because this bench's 50 ps step is coarser than the tone bench's 25 ps, which is all that
+this run needs. The first release's run at tt on the schematic had read 140% ten cycles after
+the high stop; the extracted line's floor span is longer (162% to 207% of T/2 in the loop
+bench).
 
 ## Triangle mode
 
@@ -112,3 +118,39 @@ with the next tap 32 edge, so its first two points, during the supply ramp, are 
 
 `make duty` runs the tone bench at tt with a 48% and a 52% clock. It has not been run in this
 release and is on the pending list. By the plan, a 1% duty error at tap 0 is a 2% span error.
+
+## Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter
+of the tone is an estimate from small-signal `.noise` runs at operating points
+(`benches/jitter_noise.sp`, run with `signoff sim benches/outside_ci.toml jitter_noise` on the
+extracted array with the other blocks on their schematics). For each edge of a delay stage and of
+the clock receiver, `.noise` gives the driving device's noise current with the node held at
+mid-swing and the input at the level that it has at that moment in a transient of the locked
+line. That current is integrated over the time the edge takes to reach mid-swing, and the charge
+over the current is the edge's timing error. Stage errors add in power along the line. The noise
+of the bias rails, common to every stage, adds linearly over the 5 ns span, and the charge
+pump's noise during the detector's pulses moves the span. The loop, sampled once a cycle with
+its measured gain K, removes both only below its bandwidth of a few MHz. Flicker noise is
+counted from 10 kHz.
+
+| Figure (fs rms) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| one stage, rise and fall | 381 | 187 | 274 | 414 | 530 |
+| line, tap 31, stages only | 2348 | 1112 | 1623 | 2676 | 3355 |
+| bias rails, over the span | 5819 | 3481 | 3122 | 7625 | 8080 |
+| clock receiver | 48 | 63 | 74 | 40 | 56 |
+| charge pump | 894 | 753 | 782 | 948 | 998 |
+| worst tap, total | 6509 | 3838 | 3696 | 8364 | 9041 |
+| tone (tap 16) | 3715 | 2162 | 2164 | 4714 | 5160 |
+| SNR that the tone's jitter allows (dB) | 52.6 | 57.3 | 57.3 | 50.6 | 49.8 |
+
+The bias rails dominate. At 10 MHz at tt about half of their noise comes from the floor-current
+path, a quarter from the vbp diode and a quarter from the converter and its resistor, between
+the loop's corner (about 4 MHz) and the rails' own pole (about 22 MHz). The rails are taken as
+fully correlated, so the bias figure may be up to 1.4 times high. Left out are the tap gates and
+switch drivers after each tap, the amplitude noise of the unit cells and the load, the clock
+source's own jitter, supply noise, and the poly resistors' flicker noise, which the kit does not
+model. The receiver's first inverter is scaled from its second by their width ratio, because its
+output node is internal. A res_high_po leg of the load gave 3.19 pA/sqrt(Hz) at tt, which is
+sqrt(4kT/R), so the poly resistors do make thermal noise here. No mismatch samples were run.
