@@ -9,8 +9,11 @@ import numpy as np
 import model_decks as decks
 from tone_measure import MeasureError, dbc, harmonics, read_record, rising_edges
 
+# The first edge of a line that starts from rest runs about 1% fast, and the loop's answer to
+# that takes up to 12 cycles to die out (ff_hot), so the whole circuit runs 28 cycles for 16
+# settled ones. The loop deck reads the mean of its last three of 20.
 LOOP_CYCLES = 20
-TONE_CYCLES = 24
+TONE_CYCLES = 28
 JUDGED = 16
 
 
