@@ -116,8 +116,84 @@ with the next tap 32 edge, so its first two points, during the supply ramp, are 
 
 ## Clock duty
 
-`make duty` runs the tone bench at tt with a 48% and a 52% clock. It has not been run in this
-release and is on the pending list. By the plan, a 1% duty error at tap 0 is a 2% span error.
+`make duty` runs the tone bench at tt with a 48% and a 52% clock (extracted array, KLU solver,
+25 ps step). The loop locks the span to tap 0's high time, so the span follows the duty.
+
+| Clock duty | Span error | HD3 (dBc) | HD2 (dBc) | Fundamental | Model HD3 / HD2 (dBc) |
+|---|---|---|---|---|---|
+| 48% | -3.35% | -44.7 | -34.6 | 245.2 mV | -44.9 / -32.4 |
+| 50% (sign-off run) | +0.36% | -50.5 | -43.4 | 241.9 mV | -51.0 / -55.6 |
+| 52% | +4.54% | -38.7 | -31.5 | 236.9 mV | -39.8 / -34.0 |
+
+Both runs lock (ripple under 0.0001%), but outside the span row's 3%, so signoff sim prints
+their lock time as not measured. A 1% duty error moves the span by 1.85% on the short side and
+2.1% on the long side, a little less than the 2% of an ideal receiver, so the span row holds
+for a clock duty from about 48.2% to 51.3%. HD3 and HD2 still meet their rows at 48% and 52%.
+The model column comes from `make records` on the model bench's parameters at tt, with tap 0's
+duty and the span moved by the clock's duty. The model has no term for the steering pair's
+unequal pulse lengths, which is why its HD2 at 50% reads 12 dB below the transistors'.
+
+## Model records
+
+`make records` runs the real-number model (`model/maksin_model.sv`, built by Verilator) on the
+parameters that the model bench measured at each corner in a sign-off run (the extracted array's
+tap and cell edges at its trim, the unit cell, the load, and the span error of the short locked
+loop), and changes one input at a time. The model agrees with the transistors within 0.8 dB on
+HD3 at every corner (row model_hd3), and it has no term for the steering pair's unequal pulse
+lengths, so its HD2 reads about 10 dB below the transistors'. The figures below are from the
+model alone, and they are before any mismatch.
+
+HD3 / HD2 (dBc) against the span error (%), mask 0x0B77DDA0:
+
+| span error | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| -3.0 | -47.5 / -55.6 | -46.7 / -58.4 | -47.5 / -53.0 | -47.6 / -53.6 | -48.2 / -55.7 |
+| -2.0 | -52.9 / -55.6 | -50.4 / -57.7 | -52.0 / -53.3 | -53.8 / -53.5 | -55.0 / -55.7 |
+| -1.0 | -60.0 / -55.6 | -53.6 / -57.0 | -57.1 / -53.5 | -59.9 / -53.3 | -64.3 / -55.7 |
+| -0.5 | -57.2 / -55.6 | -53.3 / -56.7 | -56.4 / -53.6 | -55.2 / -53.2 | -56.5 / -55.7 |
+| +0.0 | -53.3 / -55.6 | -51.7 / -56.4 | -53.8 / -53.8 | -51.4 / -53.2 | -52.0 / -55.7 |
+| +0.5 | -50.3 / -55.6 | -49.8 / -56.1 | -51.2 / -53.9 | -48.6 / -53.1 | -49.1 / -55.7 |
+| +1.0 | -48.0 / -55.5 | -48.0 / -55.8 | -49.0 / -54.1 | -46.5 / -53.0 | -46.9 / -55.6 |
+| +2.0 | -44.7 / -55.5 | -45.1 / -55.2 | -45.7 / -54.3 | -43.4 / -52.8 | -43.8 / -55.6 |
+| +3.0 | -42.3 / -55.4 | -42.8 / -54.7 | -43.3 / -54.6 | -41.1 / -52.6 | -41.5 / -55.5 |
+
+HD3 / HD2 (dBc) against the clock duty, mask 0x0B77DDA0:
+
+| clock duty | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 46% | -37.3 / -25.9 | -36.7 / -26.3 | -38.3 / -26.2 | -36.8 / -25.5 | -37.4 / -25.7 |
+| 47% | -40.2 / -28.6 | -39.3 / -29.2 | -41.3 / -28.8 | -39.9 / -28.3 | -40.5 / -28.4 |
+| 48% | -44.9 / -32.4 | -43.1 / -33.1 | -46.0 / -32.4 | -44.9 / -32.1 | -45.7 / -32.2 |
+| 49% | -55.3 / -38.6 | -49.6 / -40.0 | -55.2 / -38.1 | -57.5 / -38.5 | -60.8 / -38.3 |
+| 50% | -51.0 / -55.6 | -52.1 / -56.4 | -50.8 / -53.9 | -48.9 / -53.1 | -49.2 / -55.7 |
+| 51% | -43.6 / -39.7 | -44.9 / -38.7 | -44.1 / -41.7 | -42.1 / -38.7 | -42.4 / -39.5 |
+| 52% | -39.8 / -34.0 | -40.7 / -33.5 | -40.5 / -35.3 | -38.6 / -33.3 | -38.9 / -33.8 |
+| 53% | -37.4 / -30.9 | -38.1 / -30.6 | -38.1 / -31.9 | -36.2 / -30.2 | -36.6 / -30.7 |
+| 54% | -35.7 / -28.8 | -36.3 / -28.5 | -36.5 / -29.7 | -34.6 / -28.2 | -35.0 / -28.6 |
+
+Fundamental, HD3 / HD5 (dBc) of every amplitude setting:
+
+| N | mask | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 9 | 0x04A54A40 | 129 mV, -48.6 / -41.1 | 139 mV, -50.8 / -40.6 | 147 mV, -48.7 / -41.7 | 112 mV, -46.7 / -40.2 | 119 mV, -46.9 / -40.9 |
+| 10 | 0x092AA920 | 141 mV, -50.2 / -50.1 | 151 mV, -49.0 / -50.0 | 160 mV, -49.7 / -50.3 | 121 mV, -48.6 / -48.9 | 129 mV, -49.2 / -49.4 |
+| 11 | 0x82955282 | 137 mV, -47.6 / -53.3 | 147 mV, -42.0 / -52.0 | 155 mV, -45.3 / -52.7 | 118 mV, -48.2 / -52.5 | 126 mV, -52.1 / -53.3 |
+| 12 | 0x125AB490 | 165 mV, -49.7 / -47.7 | 178 mV, -49.3 / -48.3 | 188 mV, -49.6 / -48.4 | 143 mV, -48.1 / -46.6 | 152 mV, -48.6 / -47.0 |
+| 13 | 0x0A6D6CA0 | 184 mV, -50.2 / -50.4 | 198 mV, -47.9 / -50.3 | 209 mV, -49.1 / -51.6 | 159 mV, -48.7 / -49.6 | 169 mV, -49.5 / -50.2 |
+| 14 | 0x8556D542 | 178 mV, -53.8 / -56.6 | 192 mV, -51.7 / -50.6 | 202 mV, -53.3 / -54.4 | 154 mV, -52.0 / -56.6 | 164 mV, -53.1 / -61.3 |
+| 15 | 0x12DBB690 | 210 mV, -53.4 / -53.6 | 226 mV, -57.5 / -53.4 | 239 mV, -53.7 / -54.7 | 181 mV, -51.0 / -52.9 | 193 mV, -51.0 / -53.5 |
+| 16 | 0x89AEEB22 | 205 mV, -69.0 / -52.0 | 221 mV, -62.0 / -52.3 | 233 mV, -66.9 / -53.3 | 177 mV, -78.3 / -51.0 | 189 mV, -80.4 / -51.5 |
+| 17 | 0x0B77DDA0 | 243 mV, -51.0 / -45.6 | 261 mV, -52.1 / -45.4 | 276 mV, -50.8 / -46.6 | 210 mV, -48.9 / -44.8 | 223 mV, -49.2 / -45.4 |
+| 18 | 0x46BEFAC4 | 241 mV, -56.7 / -53.5 | 260 mV, -59.2 / -51.8 | 274 mV, -57.2 / -53.7 | 209 mV, -53.9 / -52.5 | 222 mV, -54.2 / -53.4 |
+| 19 | 0x26DFF6C8 | 261 mV, -54.8 / -43.8 | 280 mV, -56.2 / -44.8 | 296 mV, -54.8 / -44.7 | 225 mV, -52.6 / -42.6 | 240 mV, -52.7 / -43.1 |
+
+HD3 is least near a span error of -1%, where the span error cancels the line's own systematic
+error, and it stays below -41 dBc over the span row's whole range of 3%. The clock duty moves the
+span by 2% for each 1% (the model takes the ideal factor), so the tone's HD3 and HD2 rows hold
+from 47% to 54% duty and the span row from about 48.2% to 51.3% (transistor runs above). Every
+amplitude setting keeps HD3 at or below -42 dBc and HD5 below -40 dBc at every corner. The
+fundamental stays within the amplitude row's 180 mV to 320 mV at every corner for N = 15 and for
+N = 17 to 19; the row itself is judged at N = 17.
 
 ## Jitter estimate
 
