@@ -74,6 +74,11 @@ def ngspice(folder, deck, wanted=()):
         if (lowered.startswith(("error", "fatal")) or "timestep too small" in lowered
                 or "singular matrix" in lowered or "simulation(s) aborted" in lowered):
             raise RunError(f"ngspice {name}: {line.strip()} (see {log})")
+    return printed_values(text, wanted, f"ngspice {name}", log)
+
+
+def printed_values(text, wanted, program, log):
+    """The `name = value` lines of a run's output, every name in `wanted` required."""
     values = {}
     for line in text.splitlines():
         match = PRINTED.match(line)
@@ -81,7 +86,7 @@ def ngspice(folder, deck, wanted=()):
             values[match[1].lower()] = float(match[2])
     missing = [key for key in wanted if key not in values]
     if missing:
-        raise RunError(f"ngspice {name} printed no {', '.join(missing)} (see {log})")
+        raise RunError(f"{program} printed no {', '.join(missing)} (see {log})")
     return values
 
 
@@ -232,15 +237,7 @@ def run_model(folder, arguments, wanted):
         handle.write(" ".join([MODEL_RUN] + arguments) + "\n" + result.stdout + result.stderr)
     if result.returncode != 0:
         raise RunError(f"model_run exited with {result.returncode} (see {log})")
-    values = {}
-    for line in result.stdout.splitlines():
-        match = PRINTED.match(line)
-        if match:
-            values[match[1].lower()] = float(match[2])
-    missing = [key for key in wanted if key not in values]
-    if missing:
-        raise RunError(f"model_run printed no {', '.join(missing)} (see {log})")
-    return values
+    return printed_values(result.stdout, wanted, "model_run", log)
 
 
 def report(figures):

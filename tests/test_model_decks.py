@@ -182,3 +182,11 @@ def test_missing_record_fails(tmp_path):
     (tmp_path / "bad.dat").write_text("time v(xarray.tap0)\n0 0\n1e-9 x\n")
     with pytest.raises(MeasureError):
         decks.loop_spans(str(tmp_path / "bad.dat"), VDD)
+
+
+def test_printed_values_need_every_name():
+    text = "Circuit: span error deck\nvc_trim_v = 7.435070e-01\nweight_ua = 4.0109e+01\n"
+    values = decks.printed_values(text, ["vc_trim_v", "weight_ua"], "ngspice", "log")
+    assert values == {"vc_trim_v": pytest.approx(0.743507), "weight_ua": pytest.approx(40.109)}
+    with pytest.raises(decks.RunError):
+        decks.printed_values(text, ["load_ohm"], "ngspice", "log")
