@@ -24,7 +24,7 @@ module maksin_pkg_test;
     endcase
   endtask
 
-  // Values in the mask must be constants at elaboration
+  // the mask as a constant at elaboration
   localparam logic [31:0] MASK_17 = sine_mask(17);
 
   task automatic check(bit ok, string what);

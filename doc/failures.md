@@ -183,3 +183,20 @@ analysis", and its slopes at mid-swing failed with "function 'deriv' currently n
 Under the deck's `.save` list a noise run keeps no vector, and ngspice 45's meas has no DERIV.
 Fix: after its transients the deck runs `save all` (and `option sparse`, because KLU can't run
 `.noise`), and it reads each slope with meas find from a deriv() vector.
+
+## Reset test blind to a register missing from reset
+The first Icarus reset test clocked the controller with unknown inputs before asserting rst.
+The decode's case statement turns an unknown mode into zeros, so a register left out of reset
+still read as known, and the count stayed 0.
+Fix: rst is asserted before the first clock edge. A controller with triangle left out of reset
+now gives 44 unknown bits, and one whose triangle register has no reset gives 1.
+
+## Fundamental not rising with every step of N
+With A chosen for the least HD3 at each N, A/(N ys/2) ranges from 0.91 to 1.04, so the
+fundamental falls from N 10 to 11, 13 to 14, 15 to 16 and 17 to 18 (ideal model in the logic
+bench: 140.0, 136.4, 183.4, 177.7, 209.2, 204.6, 241.6 and 240.6 mV). It rises over every two
+steps of N. A search that keeps the fundamental rising (N 17 unchanged) reaches -44.4 dBc at
+worst, but only four settings stay at -53 dBc or better.
+Fix: none in the masks, which keep the least HD3. The logic bench holds each setting's
+fundamental to its own ideal staircase within 3% and checks the rise from N to N+2, and the
+datasheet gives the fundamental of every setting.

@@ -195,6 +195,46 @@ amplitude setting keeps HD3 at or below -42 dBc and HD5 below -40 dBc at every c
 fundamental stays within the amplitude row's 180 mV to 320 mV at every corner for N = 15 and for
 N = 17 to 19; the row itself is judged at N = 17.
 
+## Whole circuit driven by the controller
+
+`make controller-tone` runs the whole circuit at tt with `maksin_ctrl` driving en[31:0] and tri
+through ngspice's d_cosim (Icarus, bridges with 100 ps delays), on the extracted array with the
+other blocks on their schematics (`signoff sim benches/outside_ci.toml controller_tone`, 42 CPU
+minutes). After the lock at N = 17 the setting steps every 10 cycles through N = 9 to 19, then
+triangle and off. Each step's figures are taken over its last 4 cycles.
+
+| Step | Span | Fundamental (mV) | HD2 (dBc) | HD3 (dBc) | HD5 (dBc) | Supply (mA) |
+|---|---|---|---|---|---|---|
+| N 17, while locking | +0.46% | 241.9 | -43.5 | -50.0 | -45.1 | 1.107 |
+| N 9 | +2.59% | 129.6 | -51.0 | -43.6 | -43.2 | 0.767 |
+| N 10 | +0.31% | 142.2 | -36.6 | -51.2 | -51.9 | 0.810 |
+| N 11 | +0.22% | 138.7 | -33.4 | -45.2 | -53.2 | 0.855 |
+| N 12 | +0.24% | 167.3 | -41.3 | -50.2 | -47.9 | 0.897 |
+| N 13 | +0.21% | 185.7 | -45.8 | -51.3 | -49.6 | 0.940 |
+| N 14 | +0.18% | 180.2 | -41.1 | -52.5 | -54.9 | 0.985 |
+| N 15 | +0.22% | 212.1 | -45.1 | -54.6 | -53.7 | 1.028 |
+| N 16 | +0.21% | 207.5 | -56.9 | -61.4 | -52.3 | 1.072 |
+| N 17 | +0.21% | 243.9 | -43.1 | -50.8 | -45.0 | 1.113 |
+| N 18 | +0.12% | 243.5 | -41.8 | -58.2 | -51.7 | 1.157 |
+| N 19 | +0.14% | 261.6 | -46.0 | -55.2 | -44.0 | 1.198 |
+| triangle | -2.79% | 360.5 | -40.4 | -24.2 | -36.5 | 1.743 |
+| off | +6.35% | 0 | | | | 0.375 |
+
+Every setting gives the fundamental that the model gives for its mask within 2%, and out stays
+at 1.800 V when off. The N = 9, triangle and off steps had not settled within their 10 cycles.
+Every change of setting moves the locked span for several cycles: a step of one cell gave +2.5%
+to +7% one or two cycles later, then -1.5%, and settled within about six cycles. The step from
+N = 17 to 9 gave -9% and was still +1.9% ten cycles later, the step to triangle up to +29%, and
+the step to off -34% and then +18%. The cause is not confirmed. The likely path is the unit
+sources kicking vbias and with it the reference mirror that also sets the pump and floor
+currents. No row covers a change of setting, and the datasheet gives the settling.
+
+The controller changes en on the tone clock's rising edge. In this run tap 31 falls about
+0.19 ns after the clock edge and tap 0 rises about 0.35 ns after it, so an en change that lands
+outside that window lets some cells switch in mid-pulse in the one cycle where the setting
+changes. The flow's constraints do not hold the controller's clock-to-output delay to that
+window.
+
 ## Jitter estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter
