@@ -6,9 +6,12 @@ synthesis. A line of 32 current-starved inverters is locked by a delay-locked lo
 clock period, so its taps are 156.25 ps apart. Each selected tap steers a 40 uA unit current into
 a poly load, and with the taps chosen at t(n) = asin(y(n)/A)/(2 pi f) the load voltage follows
 a 17-step staircase sine. The 1 pF receiver input and the 800 ohm load smooth the steps. Selecting
-every tap gives a triangle. This release (0.2) has the delay line, its tap gates, unit cells and
-tap buffers drawn as one matched array, checked in Magic and netgen and simulated from its
-extraction inside the whole circuit at every corner.
+every tap gives a triangle. The delay line, its tap gates, unit cells and tap buffers are drawn
+as one matched array, checked in Magic and netgen and simulated from its extraction inside the
+whole circuit at every corner. This release (0.3) adds a real-number SystemVerilog model, fed by
+block runs at each corner and compared with the transistors, the mismatch yield from 1000 model
+draws, and the controller `maksin_ctrl`, which computes the tap mask for each amplitude setting
+and goes through the kit's stock OpenROAD flow. `doc/datasheet.md` is the datasheet.
 
 ```
  clk --[clkrx]--clk0--[dummy]--[slice 0]--tap0--[slice 1]-- ... --[slice 31]--[slice 32]--tap32--[dummy]
@@ -49,9 +52,13 @@ row is at typical only.
 | Stage fall spread (stage_fall_mismatch, stretch) | sigma/mean at most 3% | 3.38%, missed | tt, 1.62 V, 30 samples | extracted array | stage |
 | Cell current spread (cell_current_mismatch, stretch) | sigma/mean at most 1% | 0.70% | tt, 1.62 V, 30 samples | schematic | cell |
 | Array HD3 (array_hd3, array configuration) | at most -32 dBc | -53.5 to -50.0 dBc | ff_cold | extracted array | array |
-| HD3 yield (hd3_yield) | at least 99% of 1000 draws | pending: the model is not built | | | |
-| Model against transistors (model_hd3) | within 4 dB | pending: the model is not built | | | |
-| Logic bench, reset test, flow (logic_*, flow_*) | 0 failures, 0 violations, slack at least 0 | pending: the controller is not built | | | |
+| HD3 yield (hd3_yield) | at least 99% of 1000 draws at -30 dBc | 100% at every corner (99th percentile -38.2 to -44.1 dBc) | ff_hot | model, sigmas from the extracted array | yield |
+| Model against transistors (model_hd3) | within 4 dB | -0.75 dB to -0.32 dB | ff_cold | model and extracted array | model |
+| Controller testbench (logic_bench) | 0 failures | 0 | | RTL and model, Verilator | logic |
+| Reset test (logic_reset) | 0 unknown bits | 0 | | RTL, Icarus | logic |
+| Routing (flow_violations) | 0 violations | 0 | | OpenROAD, sky130hd | flow |
+| Slack at the flow's slow corner (flow_setup_slow, flow_hold_slow) | at least 0 | 3.31 ns setup, 0.60 ns hold | | OpenROAD, sky130hd, 5% derate | flow |
+| Slack at the flow's fast corner (flow_setup_fast, flow_hold_fast) | at least 0 | 6.48 ns setup, 0.09 ns hold | | OpenROAD, sky130hd, 5% derate | flow |
 
 The project's own rows, from the same run:
 
@@ -73,9 +80,18 @@ likewise trims vc in each sample for a span of T/2 and scales stage 16's delays 
 
 The array is 385 um by 36 um (13999 um2, `tap_array.area_um2` of the run) with 1883 fF of
 extracted wiring. It passes Magic's full DRC and the kit's KLayout deck, and netgen matches it
-to `cells/tap_array.sp`. The planted layout fault (odd slices drawn with the even gate) is
-caught by LVS, and the planted circuit fault (degeneration resistor ten times short) by the
-loop gain row.
+to `cells/tap_array.sp`.
+
+The model bench measures the model's inputs at each corner with short decks (the extracted
+array's tap and gate times at its trimmed vc, one unit cell, the load, and the span error of a
+short locked loop of receiver, array, detector and pump), runs the model, and runs the whole
+circuit for 28 cycles from near lock to compare. The yield bench reads the stage and cell
+spreads from one extracted array with its mismatch in each sample and draws 1000 model
+instances from them, with the span error at the span row's 3%, so the yield reads low rather
+than high. Four planted faults, each a patch that CI applies to a copy, are caught: the
+degeneration resistor ten times short (loop_gain), the charge pump's up switch ten times wide
+(detector_offset, the span error that the model takes in), the tap index of the mask function
+one tap late (logic_bench), and odd slices drawn with the even gate (LVS of the array).
 
 ![The drawn tap array, whole and its left end](doc/tap_array_layout.png)
 
@@ -86,14 +102,18 @@ sky130A PDK under `$PDK_ROOT` and `signoff` on the path):
 
 ```
 make tone     # the whole circuit at typical with the extracted array, 130 cycles
-make test     # what CI runs: the Python tests, the array's GDS, then signoff run on both configurations
+make test     # what CI runs: the Python, RTL and model tests, the array's GDS, then signoff run on both configurations
 ```
 
 `make gds` writes `build/gds/tap_array.gds` from `layout/tap_array.py`, and `make blocks` runs
-the stage, loop, cell, charge-pump and detector benches at typical. `make crossings`,
-`make clock-stop`, `make triangle` and `make duty` are runs outside CI whose results are in
-`doc/runs.md`. Python packages (numpy, pytest, matplotlib, klayout) go into `build/venv`, which
-`make venv` creates and every target puts first on PATH.
+the stage, loop, cell, charge-pump and detector benches at typical. `make model-bin` builds the
+model's Verilator runner, which the model and yield benches call, and `make rtl-test`,
+`make model-test`, `make logic-bench` and `make flow` run the controller's and the model's own
+tests, the logic bench and the OpenROAD flow. `make crossings`, `make clock-stop`,
+`make triangle`, `make duty`, `make controller-tone` and `make records` (model records from the
+last sign-off run) are runs outside CI whose results are in `doc/runs.md`. Python packages
+(numpy, pytest, matplotlib, klayout) go into `build/venv`, which `make venv` creates and every
+target puts first on PATH.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and not part
 of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. In this
@@ -128,9 +148,12 @@ runs.
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1; `maksin.sp`, `tap_slice.sp` and `tap_array.sp` are the levels above the leaf cells |
+| `rtl/` | the controller `maksin_ctrl` and its package with the mask function, their tests |
+| `model/` | the real-number model `maksin_model`, its runner for the benches, and its tests |
 | `layout/` | the klayout.db script that draws the array, and the script of its picture |
-| `benches/` | ngspice decks: `tone` (whole circuit), `array`, `stage`, `loop`, `cell`, `charge_pump`, `detector`, `clock_stop`, and the tone and array measurement scripts |
+| `benches/` | ngspice decks: `tone` (whole circuit), `array`, `stage`, `loop`, `cell`, `charge_pump`, `detector`, the model's block decks in `model/`, the model and yield bench scripts, the logic bench in `logic/`, and the decks run outside CI |
+| `flow/` | the controller's OpenROAD flow on sky130hd and the reader of its reports |
 | `signoff/` | the locked limits, the two configurations with the project's own rows and faults, and the pending list |
-| `tools/` | the error-budget model and the plot script |
+| `tools/` | the error-budget model, the model records and the plot scripts |
 | `tests/` | tests of the measurement scripts and the budget model; planted faults |
-| `doc/` | design review, error budget, runs outside CI, design failures, the array's picture |
+| `doc/` | datasheet, design review, error budget, runs outside CI, design failures, figures |

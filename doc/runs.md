@@ -136,7 +136,7 @@ unequal pulse lengths, which is why its HD2 at 50% reads 12 dB below the transis
 ## Model records
 
 `make records` runs the real-number model (`model/maksin_model.sv`, built by Verilator) on the
-parameters that the model bench measured at each corner in a sign-off run (the extracted array's
+parameters that the model bench measured at each corner in the sign-off run named in the README (the extracted array's
 tap and cell edges at its trim, the unit cell, the load, and the span error of the short locked
 loop), and changes one input at a time. The model agrees with the transistors within 0.8 dB on
 HD3 at every corner (row model_hd3), and it has no term for the steering pair's unequal pulse
