@@ -222,8 +222,9 @@ on the extracted array unless the row says schematic.
      - CI is budgeted in core-minutes and written in the README. The stage, loop and array
        benches trim with a secant search of four runs in place of a nine-run bisection. Every
        sign-off simulation uses ngspice's KLU solver, which ran the tone bench at tt in 16.5
-       minutes against 28 with the default solver, with the same figures to six digits. The
-       model bench's whole-circuit run starts near lock and lasts 24 cycles, and the yield bench
+       minutes against 28 with the default solver (one `signoff sim` run against the release 0.2
+       sign-off run, both on a shared machine), with the same figures to six digits. The
+       model bench's whole-circuit run starts near lock and lasts 28 cycles, and the yield bench
        trims with three runs.
      - the README's CI figures
    * - 2.3
@@ -242,7 +243,7 @@ on the extracted array unless the row says schematic.
      - The model bench takes the span error from a short locked loop (receiver, extracted
        array with its tap buffers, detector and pump, vc started at the array's trim) and prints
        the pump's own offset beside it. Tap times are scaled to the array's own tap 32. At tt
-       the loop deck read +0.362% and the whole circuit +0.367%, and the pump alone +0.41%.
+       the loop deck read +0.361% and the whole circuit +0.364%, and the pump alone +0.41% (sign-off run).
      - rows model_hd3 (model bench) and span (tone bench)
    * - 2.4
      - A unit cell at half width, as the fault that moves a model figure, leaves the yield met
