@@ -222,7 +222,7 @@ on the extracted array unless the row says schematic.
      - CI is budgeted in core-minutes and written in the README. The stage, loop and array
        benches trim with a secant search of four runs in place of a nine-run bisection. Every
        sign-off simulation uses ngspice's KLU solver, which ran the tone bench at tt in 16.5
-       minutes against 28 with the default solver (one `signoff sim` run against the release 0.2
+       minutes against 28 with the default solver (one ``signoff sim`` run against the release 0.2
        sign-off run, both on a shared machine), with the same figures to six digits. The
        model bench's whole-circuit run starts near lock and lasts 28 cycles, and the yield bench
        trims with three runs.
