@@ -126,15 +126,17 @@ CI (`.ci/run`) installs make, patch and python3-venv by apt where they are missi
 Magic, netgen, KLayout, Verilator, Icarus, Yosys, OpenROAD, OpenROAD-flow-scripts and the PDK
 are present, and runs `make test`. CI is budgeted in processor time, because a later machine
 may have only 2 cores and CI has 120 minutes there too. Two clean-clone runs of `.ci/run` on
-commit 5e5b69d, with an empty HOME, were made at the same time on this 8-core machine:
+commit 5e5b69d, with an empty HOME, were made at the same time on this 8-core machine, and a
+third one later on 8 cores:
 
 | Run | Cores | Wall time | Processor time (`times` at the end of the run) |
 |---|---|---|---|
 | with the locked files beside the clone | 6 (`taskset -c 2-7`) | 2089 s | 180 core-minutes |
 | with nothing beside the clone | 2 (`taskset -c 0,1`) | 6457 s (108 minutes) | 205 core-minutes |
+| commit 231d382 (this README's text only differs), locked files beside the clone | 8, machine otherwise idle | 2230 s | 196 core-minutes |
 
-Both ended SIGNOFF PASS on both configurations. The budget is 220 core-minutes, and the 2-core
-run stays 12 minutes inside CI's 120. The five tone runs take about 17 minutes each on one core
+All three ended SIGNOFF PASS on both configurations. The budget is 220 core-minutes, and the
+2-core run stays 12 minutes inside CI's 120. The five tone runs take about 17 minutes each on one core
 with ngspice's KLU solver, and the five model runs about 9. The two runs shared the machine's
 memory, and other simulations ran beside them, so the 2-core run's processor time reads
 higher than the 6-core one's.
