@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 import model_decks as decks
-from tone_measure import MeasureError, dbc, harmonics, read_record, rising_edges
+from tone_measure import cycle_spans, dbc, harmonics, read_record, rising_edges, settled_spans
 
 # The first edge of a line that starts from rest runs about 1% fast, and the loop's answer to
 # that takes up to 12 cycles to die out (ff_hot), so the whole circuit runs 28 cycles for 16
@@ -32,7 +32,7 @@ def pump_offset(folder):
             keep = False
         if keep:
             blocks.append(line)
-        if lowered[:2] == [".ends", "tap_array"] or (not keep and lowered[:1] == [".ends"]):
+        if not keep and lowered[:1] == [".ends"]:
             keep = True
     with open(os.path.join(folder, "signoff_blocks.spice"), "w") as handle:
         handle.write("\n".join(blocks) + "\n")
@@ -55,14 +55,10 @@ def whole_circuit(folder, vdd):
     tap0 = decks.column(names, data, "v(xdut.xarray.tap0)")
     tap32 = decks.column(names, data, "v(xdut.xarray.tap32)")
     out = decks.column(names, data, "v(out)")
-    start = time[-1] - JUDGED * decks.PERIOD
     starts = rising_edges(time, tap0, vdd / 2)
     finishes = rising_edges(time, tap32, vdd / 2)
-    spans = [decks.first_after(finishes, at, "tap32 rise") - at
-             for at in starts if start <= at < time[-1] - decks.PERIOD / 2]
-    if len(spans) < JUDGED - 1:
-        raise MeasureError(f"{len(spans)} spans in the judged cycles of {path}")
-    spans = np.array(spans)
+    _, spans = cycle_spans(starts, finishes, decks.PERIOD, time[-1])
+    spans = settled_spans(spans, JUDGED)
     half = decks.PERIOD / 2
     fundamental, second, third = harmonics(time, out, decks.PERIOD, JUDGED)
     return {"span_error_pct": 100 * (spans.mean() - half) / half,

@@ -40,7 +40,7 @@ def stage_spread(rise, fall):
     return spread["rise"], spread["fall"]
 
 
-def cell_currents(log, vdd):
+def cell_currents(log):
     weights, conductances = {}, {}
     with open(log) as handle:
         for line in handle:
@@ -69,7 +69,7 @@ def run():
     trim = decks.ngspice(folder, decks.deck("array_mismatch.sp"), ["vc_trim_v"])
     record = os.path.join(folder, "array_mismatch.dat")
     timing = decks.array_timing(record, vdd, cycles=2, mask=ALL_CELLS)
-    weight, conductance = cell_currents(os.path.join(folder, "array_mismatch.log"), vdd)
+    weight, conductance = cell_currents(os.path.join(folder, "array_mismatch.log"))
 
     # mismatch is static, so the two cycles are averaged before the spread is taken
     rise_sigma, fall_sigma = stage_spread(timing["tap_rise_ps"], timing["tap_fall_ps"])

@@ -115,7 +115,7 @@ def test_cell_currents_take_conductance_with_its_sign(tmp_path):
     log = tmp_path / "array_mismatch.log"
     lines = [f"cell{k} = {40e-6 + k * 1e-8:.6E} {40e-6 + k * 1e-8 + 5e-10:.6E}" for k in range(32)]
     log.write_text("noise\n" + "\n".join(reversed(lines)) + "\n")
-    weight, conductance = yield_bench.cell_currents(str(log), VDD)
+    weight, conductance = yield_bench.cell_currents(str(log))
     assert weight[0] == pytest.approx(40.0)
     assert weight[31] == pytest.approx(40.31)
     assert conductance == pytest.approx(np.full(32, 0.01), rel=1e-3)
@@ -125,10 +125,10 @@ def test_cell_currents_fail_on_missing_or_garbled_cells(tmp_path):
     log = tmp_path / "array_mismatch.log"
     log.write_text("\n".join(f"cell{k} = 4E-05 4E-05" for k in range(31)) + "\n")
     with pytest.raises(MeasureError):
-        yield_bench.cell_currents(str(log), VDD)
+        yield_bench.cell_currents(str(log))
     log.write_text("\n".join(f"cell{k} = 4E-05 x4E-05" for k in range(32)) + "\n")
     with pytest.raises(MeasureError):
-        yield_bench.cell_currents(str(log), VDD)
+        yield_bench.cell_currents(str(log))
 
 
 def test_loop_spans_and_duty(tmp_path):
