@@ -200,3 +200,15 @@ worst, but only four settings stay at -53 dBc or better.
 Fix: none in the masks, which keep the least HD3. The logic bench holds each setting's
 fundamental to its own ideal staircase within 3% and checks the rise from N to N+2, and the
 datasheet gives the fundamental of every setting.
+
+## Model bench's loop deck started with a full up pulse
+The first model bench run at ss_cold read a span error of -3.8% from its short locked loop,
+against -0.08% in the tone bench. vc rose from its trim for the first 6 ns, and the span went
+to -10% and recovered only slowly. The decks start near lock with the detector armed and idle by
+`.ic`, which set the up flip-flop's output low, but that flip-flop's clock (refb) is high at the
+start, where its latch has two states, and the operating point settled in the set one, so the
+output went high as soon as the transient released it.
+Fix: the `.ic` lines also set the up flip-flop's inner nodes to the cleared state. The loop deck
+then settles within 3 cycles at tt and reads -0.084% at ss_cold, and runs 20 cycles, because
+the first edge of a line that starts from rest runs about 1% fast and the loop's answer to it
+takes up to 12 cycles to die out.
