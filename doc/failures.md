@@ -209,6 +209,6 @@ to -10% and recovered only slowly. The decks start near lock with the detector a
 start, where its latch has two states, and the operating point settled in the set one, so the
 output went high as soon as the transient released it.
 Fix: the `.ic` lines also set the up flip-flop's inner nodes to the cleared state. The loop deck
-then settles within 3 cycles at tt and reads -0.084% at ss_cold, and runs 20 cycles, because
+then reads -0.084% at ss_cold (sign-off run, model bench), and it runs 20 cycles, because
 the first edge of a line that starts from rest runs about 1% fast and the loop's answer to it
 takes up to 12 cycles to die out.
