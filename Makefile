@@ -7,7 +7,7 @@ VENV := build/venv
 # the benches' post scripts and the tests run on the project's own Python packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test venv unit gds signoff tone blocks clock-stop triangle duty crossings records clean
+.PHONY: test venv unit gds signoff tone blocks clock-stop triangle duty crossings skew array-rc records clean
 
 test: venv unit rtl-test model-test gds signoff
 
@@ -56,6 +56,15 @@ duty: venv gds
 
 crossings: gds
 	-$(SIGNOFF) sim $(OUTSIDE) stage loop cell charge_pump detector --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# the detector at process skew, 1.8 V and 27 C
+skew:
+	$(SIGNOFF) sim $(OUTSIDE) detector --corner sf,fs --out build/skew
+
+# the array extracted with capacitance only, then with resistance too, at typical
+array-rc: venv gds
+	$(SIGNOFF) sim benches/outside_array.toml array array_currents --corner tt --out build/array_c
+	$(SIGNOFF) sim benches/outside_array_rc.toml array array_currents --corner tt --out build/array_rc
 
 # model records from the model bench's parameters of the last sign-off run
 RECORDS_RUN ?= build/signoff/maksin

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Figures of the tap array alone from its 100 MHz record: span, tone, gate skew and on-time."""
+"""Figures of the tap array alone from its 100 MHz records: span, tone, tap times, gate skew and on-time."""
 
 import argparse
+import os
 import re
 import sys
 
@@ -12,6 +13,8 @@ from tone_measure import (MeasureError, dbc, harmonics, print_figures, read_reco
 
 TAP = re.compile(r"v\((?:.*\.)?tap(\d+)\)")
 ON = re.compile(r"v\((?:.*\.)?xs(\d+)[._]on\)")
+CLOCK = re.compile(r"v\((?:.*\.)?clk0\)")
+SLICES = 33
 OUT = re.compile(r"v\((?:.*\.)?out\)")
 
 
@@ -70,7 +73,38 @@ def on_times(time, on, threshold, start):
     return widths
 
 
-def measure(names, data, period, cycles, vdd):
+def tap_times(names, data, period, cycles, vdd):
+    """Mean time of each tap's edge after the line's input rises, over the last cycles.
+
+    The wave that a rising input launches rises at even taps and falls at odd ones."""
+    time = data[:, 0]
+    start = time[-1] - cycles * period
+    if start < time[0]:
+        raise MeasureError(f"record of {time[-1] - time[0]:.4g} s is shorter than {cycles} periods")
+    threshold = vdd / 2
+    taps = columns_by_index(names, TAP)
+    missing = [k for k in range(SLICES) if k not in taps]
+    if missing:
+        raise MeasureError(f"no tap column for {missing}")
+    launches = rising_edges(time, data[:, single_column(names, CLOCK, "clk0")], threshold)
+    launches = launches[(launches >= start) & (launches + period <= time[-1])]
+    if not launches.size:
+        raise MeasureError("no input edge with a whole cycle after it")
+
+    times = []
+    for k in range(SLICES):
+        edges = (falling_edges if k % 2 else rising_edges)(time, data[:, taps[k]], threshold)
+        delays = []
+        for at in launches:
+            later = edges[(edges > at) & (edges < at + period)]
+            if not later.size:
+                raise MeasureError(f"tap{k} has no edge within a period of the input")
+            delays.append(later[0] - at)
+        times.append(np.mean(delays))
+    return np.array(times)
+
+
+def measure(names, data, period, cycles, vdd, all_names=None, all_data=None, all_cycles=2):
     time = data[:, 0]
     t_end = time[-1]
     start = t_end - cycles * period
@@ -114,8 +148,22 @@ def measure(names, data, period, cycles, vdd):
         return [mean_of(on_times(time, data[:, ons[k]], threshold, start), f"cell {k} pulse")
                 - half for k in cells if parity is None or k % 2 == parity]
 
+    def tap_error():
+        times = tap_times(names, data, period, cycles, vdd)
+        ideal = np.arange(SLICES) * period / 64
+        return 1e12 * float(np.max(np.abs(times - times[0] - ideal)))
+
+    def tap_change():
+        if all_data is None:
+            raise MeasureError("no record with every tap selected")
+        sine = tap_times(names, data, period, cycles, vdd)
+        every = tap_times(all_names, all_data, period, all_cycles, vdd)
+        return 1e12 * float(np.max(np.abs(every - sine)))
+
     tone = harmonics(time, out, period, cycles)
     return [
+        ("tap_error_ps", tap_error),
+        ("tap_change_ps", tap_change),
         ("span_error_pct", span_error),
         ("fundamental_mv", lambda: 1e3 * tone[0]),
         ("hd2_dbc", lambda: dbc(tone[1], tone[0])),
@@ -133,12 +181,20 @@ def parse_arguments(argv):
     parser.add_argument("--period", type=float, default=10e-9, help="clock period, s")
     parser.add_argument("--cycles", type=int, default=16, help="cycles judged, at the end")
     parser.add_argument("--vdd", type=float, help="supply, V (default $SIGNOFF_VDD)")
+    parser.add_argument("--all-cycles", type=int, default=2,
+                        help="cycles judged at the end of the record with every tap selected")
     parser.add_argument("file", nargs="?", help="wrdata record (default $SIGNOFF_DIR/array.dat)")
+    parser.add_argument("all_file", nargs="?",
+                        help="record with every tap selected (default: array_all.dat beside FILE)")
     arguments = parser.parse_args(argv)
 
     take_run_defaults(parser, arguments, "array.dat")
+    if arguments.all_file is None:
+        arguments.all_file = os.path.join(os.path.dirname(arguments.file), "array_all.dat")
     if not arguments.period > 0 or not arguments.vdd > 0 or arguments.cycles < 1:
         parser.error("--period and --vdd must be positive, --cycles at least 1")
+    if arguments.all_cycles < 1:
+        parser.error("--all-cycles must be at least 1")
     return arguments
 
 
@@ -146,7 +202,9 @@ def main(argv=None):
     arguments = parse_arguments(argv)
     try:
         names, data = read_record(arguments.file)
-        figures = measure(names, data, arguments.period, arguments.cycles, arguments.vdd)
+        all_names, all_data = read_record(arguments.all_file)
+        figures = measure(names, data, arguments.period, arguments.cycles, arguments.vdd,
+                          all_names, all_data, arguments.all_cycles)
     except MeasureError as error:
         print(f"array_measure: {error}", file=sys.stderr)
         return 1

@@ -4,12 +4,14 @@ vsupply vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
 iref refsupply iref 20u
 
-* four cells on one bias, steered to out, as in the array
-xcb vdd 0 iref vcas vdd cell_bias
-xcell vdd 0 vdd vdd 0 iref vcas out current_cell
-xcell2 vdd 0 vdd vdd 0 iref vcas out2 current_cell
-xcell3 vdd 0 vdd vdd 0 iref vcas out3 current_cell
-xcell4 vdd 0 vdd vdd 0 iref vcas out4 current_cell
+* four cells on one bias, steered to out, with the two reference diodes of the array
+xrefl vdd 0 vbias cell_reference
+xrefr vdd 0 vbias cell_reference
+xcb vdd 0 iref vcas vdd vbias cell_bias
+xcell 0 vdd vdd 0 vbias vcas out vdd current_cell
+xcell2 0 vdd vdd 0 vbias vcas out2 vdd current_cell
+xcell3 0 vdd vdd 0 vbias vcas out3 vdd current_cell
+xcell4 0 vdd vdd 0 vbias vcas out4 vdd current_cell
 vout out 0 {vdd-0.27}
 vout2 out2 0 {vdd-0.27}
 vout3 out3 0 {vdd-0.27}
@@ -35,10 +37,13 @@ set mean_level4 = "$&mean4"
 dc vout 0.3 2.0 0.01
 meas dc low find i(vout) at=0.45
 meas dc top find i(vout) at=$mean_level
+let loss = (1 - low/top)*100
+set triangle_loss = "$&loss"
+
 let current_ua = $judged
 let cell_ua = $cell_level
 let mean_ua = $mean_level4
-let triangle_loss_pct = (1 - low/top)*100
+let triangle_loss_pct = $triangle_loss
 print current_ua cell_ua mean_ua triangle_loss_pct
 .endc
 .end

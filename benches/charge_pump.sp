@@ -3,11 +3,14 @@ Maksin charge pump currents over vc
 vsupply vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
 iref refsupply iref 20u
-xcb vdd 0 iref vcas icp cell_bias
+xcb vdd 0 iref vcas icp vbias cell_bias
 vup up 0 {upx*vdd}
 vdn dn 0 {dnx*vdd}
-xcp vdd 0 up dn icp 0 vc charge_pump
+xcp vdd 0 up dn icp 0 vc dump charge_pump
 vvc vc 0 0.9
+
+* the dump node held at vc, as vcdl_bias holds it
+edump dump 0 vc 0 1
 
 .control
 op

@@ -37,10 +37,11 @@ abridge_out [en31_d en30_d en29_d en28_d en27_d en26_d en25_d en24_d
 xdut vdd 0 clk iref rst tri en0 en1 en2 en3 en4 en5 en6 en7
 + en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23
-+ en24 en25 en26 en27 en28 en29 en30 en31 out maksin
++ en24 en25 en26 en27 en28 en29 en30 en31 out outn maksin
 
-* receiver input
+* receiver inputs
 cload out 0 1p
+cloadn outn 0 1p
 
 .save v(xdut.xarray.tap0) v(xdut.xarray.tap32) v(out) i(vsupply)
 * 25 ps maximum step, as in the tone bench

@@ -59,6 +59,20 @@ def window_span(starts, finishes, start, stop, period):
     return 100 * (np.mean(spans) - period / 2) / (period / 2)
 
 
+def worst_span_from(starts, finishes, begin, stop, period, first=3):
+    """Largest span error of the cycles from the first-th tap0 edge after a step to its end."""
+    edges = starts[(starts >= begin) & (starts < stop - period / 2)][first - 1:]
+    errors = []
+    for edge in edges:
+        later = finishes[finishes > edge]
+        if not (later.size and later[0] < edge + period):
+            raise MeasureError(f"no tap32 edge within a period of the tap0 edge at {edge:.4g} s")
+        errors.append(100 * (later[0] - edge - period / 2) / (period / 2))
+    if not errors:
+        raise MeasureError("no cycle from the third after the step")
+    return max(errors, key=abs)
+
+
 def measure(names, data, path, steps, period, vdd):
     time = data[:, 0]
     tap0 = data[:, find_column(names, "tap0", path)]
@@ -87,9 +101,11 @@ def measure(names, data, path, steps, period, vdd):
         start = stop - JUDGED_CYCLES * period
         tone = window_harmonics(time, out, stop, period)
 
-        def make(tone=tone, start=start, stop=stop):
+        def make(tone=tone, start=start, stop=stop, begin=begin):
             return [
                 ("span_pct", lambda: window_span(starts, finishes, start, stop, period)),
+                ("third_cycle_span_pct",
+                 lambda: worst_span_from(starts, finishes, begin, stop, period)),
                 ("fundamental_mv", lambda: 1e3 * tone[0]),
                 ("hd2_dbc", lambda: dbc(tone[1], tone[0])),
                 ("hd3_dbc", lambda: dbc(tone[2], tone[0])),
@@ -101,6 +117,8 @@ def measure(names, data, path, steps, period, vdd):
         # With every cell off there is no tone to take harmonics of.
         for figure, value in make():
             if name == "off" and figure.endswith("_dbc"):
+                continue
+            if label.startswith("lock_") and figure == "third_cycle_span_pct":
                 continue
             figures.append((f"{label}_{figure}", value))
     return figures

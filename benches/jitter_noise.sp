@@ -11,10 +11,11 @@ vvc vc 0 dc {vcx} ac 1
 vclk clksource 0 pulse(0 {vdd} 0.4n 100p 100p 7.9n 40n)
 rclk clksource clk 50
 xclkrx vdd 0 clk clk0 clkrx
-xarray vdd 0 clk0 vbn vbp iref vcas 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 out ref fb tap_array
-xvb vdd 0 vc iref vbn vbp 0 vcdl_bias
-xcb vdd 0 iref vcas icp cell_bias
+xarray vdd 0 clk0 vbn vbp vbias vcas 0 0 0 0 0 vdd 0 vdd vdd 0 vdd vdd vdd 0 vdd vdd vdd vdd vdd 0 vdd vdd vdd 0 vdd vdd 0 vdd 0 0 0 0 0 out outn ref fb tap_array
+xvb vdd 0 vc iref vbn vbp 0 dump vcdl_bias
+xcb vdd 0 iref vcas icp vbias cell_bias
 rout out vdd 800
+routn outn vdd 800
 cvbn vbn 0 60f
 cvbp vbp 0 60f
 
@@ -23,7 +24,7 @@ vrst rst 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 vref refedge 0 pulse(0 {vdd} 4n 50p 50p 4.95n 10n)
 vfb fbedge 0 pulse(0 {vdd} 9n 50p 50p 4.95n 10n)
 xpfd vdd 0 rst refedge fbedge up dn pfd
-xcp vdd 0 up dn icp 0 vc charge_pump
+xcp vdd 0 up dn icp 0 vc dump charge_pump
 
 * Stage copies for the noise runs. Each output is held at mid-swing, and an H source turns
 * the current in its zero source into a voltage, because .noise only reads voltages. The

@@ -1,28 +1,30 @@
 Maksin loop range and gain
 .include ../cells/tap_array.sp
 
-.param vcx=0
+.param vcx=0 upx=1
 vsupply vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
 iref refsupply iref 20u
 
 * vc held by a source that also takes the up current of a charge pump and sees its capacitor
 vvc vc 0 dc {vcx} ac 1
-xcp vdd 0 vdd 0 icp 0 vc charge_pump
+vup up 0 {upx*vdd}
+xcp vdd 0 up 0 icp 0 vc dump charge_pump
 
 * one rising edge, held high long enough for the floor span
 vclk clksource 0 pulse(0 {vdd} 0.4n 100p 100p 29.9n 60n)
 rclk clksource clk 50
 
 xclkrx vdd 0 clk clk0 clkrx
-xarray vdd 0 clk0 vbn vbp iref vcas 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 out ref fb tap_array
-xvb vdd 0 vc iref vbn vbp 0 vcdl_bias
-xcb vdd 0 iref vcas icp cell_bias
+xarray vdd 0 clk0 vbn vbp vbias vcas 0 0 0 0 0 vdd 0 vdd vdd 0 vdd vdd vdd 0 vdd vdd vdd vdd vdd 0 vdd vdd vdd 0 vdd vdd 0 vdd 0 0 0 0 0 out outn ref fb tap_array
+xvb vdd 0 vc iref vbn vbp 0 dump vcdl_bias
+xcb vdd 0 iref vcas icp vbias cell_bias
 rout out vdd 800
+routn outn vdd 800
 cvbn vbn 0 60f
 cvbp vbp 0 60f
 
-.save v(xarray.tap0) v(xarray.tap32) v(vdd) i(vvc)
+.save v(xarray.tap0) v(xarray.tap32) v(vdd) i(vvc) v(vc) v(dump)
 .tran 20p 30n 0 20p
 .control
 
@@ -113,7 +115,19 @@ let span = t32 - t0
 set span_below = "$&span"
 set icp = "$&current"
 
+* dump against vc within 0.1 V of lock, the pump idle so both its currents go to dump
+let low = $vlock - 0.1
+set vlow = "$&low"
+let high = $vlock + 0.1
+set vhigh = "$&high"
+alterparam upx = 0
+reset
+dc vvc $vlow $vhigh 0.01
+let dump_offset_mv = vecmax(abs(v(dump) - v(vc)))*1e3
+set dump_offset = "$&dump_offset_mv"
+
 * loop capacitance from the source's current at 1 MHz
+alterparam upx = 1
 alterparam vcx = $vlock
 reset
 ac lin 1 1e6 1e6
@@ -128,6 +142,7 @@ let k_lock = abs($span_below - $span_above)/0.04*iup/cloop
 let vc_lock_v = $vlock
 let icp_ua = iup*1e6
 let cloop_pf = cloop*1e12
-print span_floor_pct span_vdd_pct vc_lock_v icp_ua cloop_pf k_start k_lock
+let dump_offset_mv = $dump_offset
+print span_floor_pct span_vdd_pct vc_lock_v icp_ua cloop_pf k_start k_lock dump_offset_mv
 .endc
 .end

@@ -49,8 +49,9 @@ ren29 en29 0 1k
 ren30 en30 0 1k
 ren31 en31 0 1k
 
-xdut vdd 0 clk iref rst tri en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 out maksin
+xdut vdd 0 clk iref rst tri en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 out outn maksin
 
-* receiver input
+* receiver inputs
 cload out 0 1p
+cloadn outn 0 1p
 

@@ -9,12 +9,14 @@ import numpy as np
 import model_decks as decks
 from tone_measure import cycle_spans, dbc, harmonics, read_record, rising_edges, settled_spans
 
-# The first edge of a line that starts from rest runs about 1% fast, and the loop's answer to
-# that takes up to 12 cycles to die out (ff_hot), so the whole circuit runs 28 cycles for 16
-# settled ones. The loop deck reads the mean of its last three of 20.
-LOOP_CYCLES = 20
-TONE_CYCLES = 28
+# The loop deck starts at the array's trim and reads the mean of its last three cycles. The
+# whole circuit starts at the loop deck's lock, but its line still starts from rest: the first
+# span read 2.6% short at tt and the fourth within 0.02% of the settled one. Four cycles
+# therefore precede the 16 judged ones, over which the span may drift by at most 0.05% of T/2.
+LOOP_CYCLES = 12
+START_CYCLES = 4
 JUDGED = 16
+DRIFT_LIMIT_PCT = 0.05
 
 
 def pump_offset(folder):
@@ -48,6 +50,19 @@ def pump_offset(folder):
     return decks.ngspice(folder, copy, ["span_offset_pct"])["span_offset_pct"]
 
 
+def fitted_drift_pct(spans):
+    """Change of the span over the given cycles, from a straight-line fit, in % of T/2."""
+    cycles = np.arange(len(spans))
+    slope = np.polyfit(cycles, spans, 1)[0]
+    return 100 * slope * (len(spans) - 1) / (decks.PERIOD / 2)
+
+
+def check_settled(drift_pct):
+    if not abs(drift_pct) <= DRIFT_LIMIT_PCT:
+        raise decks.RunError(f"whole circuit not settled: its span drifts {drift_pct:.3g}% of T/2 "
+                             f"over the {JUDGED} judged cycles, limit {DRIFT_LIMIT_PCT}%")
+
+
 def whole_circuit(folder, vdd):
     path = os.path.join(folder, "tone_near_lock.dat")
     names, data = read_record(path)
@@ -63,6 +78,7 @@ def whole_circuit(folder, vdd):
     fundamental, second, third = harmonics(time, out, decks.PERIOD, JUDGED)
     return {"span_error_pct": 100 * (spans.mean() - half) / half,
             "span_ripple_pct": 100 * np.ptp(spans) / half,
+            "span_drift_pct": fitted_drift_pct(spans),
             "fundamental_mv": 1e3 * fundamental,
             "hd2_dbc": dbc(second, fundamental),
             "hd3_dbc": dbc(third, fundamental)}
@@ -73,7 +89,8 @@ def run():
     vdd = decks.supply()
 
     # tap and cell edges of the extracted array at its trimmed vc
-    trim = decks.ngspice(folder, decks.deck("array_timing.sp"), ["vc_trim_v"])
+    trim = decks.ngspice(folder, decks.deck("array_timing.sp"),
+                        ["vc_trim_v", "trim_span_error_pct"])
     timing = decks.array_timing(os.path.join(folder, "array_timing.dat"), vdd)
 
     # unit cell and load
@@ -102,8 +119,8 @@ def run():
     model = decks.run_model(folder, [f"+params={parameters}", f"+mask={decks.MASK:08X}"],
                             ["fundamental_mv", "hd2_dbc", "hd3_dbc", "hd5_dbc"])
 
-    # whole circuit, started at the loop's vc
-    decks.write_inputs(folder, vc_start=vc_lock, cycles=TONE_CYCLES)
+    # whole circuit, started at the loop's lock
+    decks.write_inputs(folder, vc_start=vc_lock, cycles=START_CYCLES + JUDGED)
     decks.ngspice(folder, decks.deck("tone_near_lock.sp"))
     tone = whole_circuit(folder, vdd)
 
@@ -119,14 +136,17 @@ def run():
         ("span_drift_pct", span_drift),
         ("transistor_span_error_pct", tone["span_error_pct"]),
         ("transistor_span_ripple_pct", tone["span_ripple_pct"]),
+        ("transistor_span_drift_pct", tone["span_drift_pct"]),
         ("pump_offset_pct", pump),
         ("tap0_duty_pct", 100 * duty),
         ("vc_trim_v", trim["vc_trim_v"]),
+        ("trim_span_error_pct", trim["trim_span_error_pct"]),
         ("load_ohm", load["load_ohm"]),
         ("load_pf", load["load_pf"]),
         ("weight_ua", cell["weight_ua"]),
         ("gout_us", cell["gout_us"]),
     ])
+    check_settled(tone["span_drift_pct"])
 
 
 if __name__ == "__main__":

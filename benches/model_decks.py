@@ -170,7 +170,7 @@ def array_timing(path, vdd, cycles=2, mask=MASK):
               "gate_on_ps": 1e12 * gate_on.mean(axis=0), "gate_off_ps": 1e12 * gate_off.mean(axis=0)}
 
     # Cells outside the mask never switch here, so they take the mean of the selected cells
-    # of their own parity (odd and even tap gates differ).
+    # of their own parity (even cells turn on at a rising tap, odd cells at a falling one).
     for key in ("gate_on_ps", "gate_off_ps"):
         for parity in (0, 1):
             read = [k for k in switching if k % 2 == parity]

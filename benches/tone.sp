@@ -6,13 +6,13 @@ Maksin whole circuit, 130 cycles at 100 MHz
 vclk clksource 0 pulse(0 {vdd} 0 100p 100p {duty*10n - 100p} 10n)
 rclk clksource clk 50
 
-.save v(xdut.xarray.tap0) v(xdut.xarray.tap32) v(out) i(vsupply) v(xdut.vc)
+.save v(xdut.xarray.tap0) v(xdut.xarray.tap32) v(out) v(outn) i(vsupply) v(xdut.vc)
 * The maximum step is 25 ps, because 50 ps moved the locked span on ss_cold by 0.8%.
 .tran 25p 1300n 0 25p
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata tone.dat v(xdut.xarray.tap0) v(xdut.xarray.tap32) v(out) i(vsupply) v(xdut.vc)
+wrdata tone.dat v(xdut.xarray.tap0) v(xdut.xarray.tap32) v(out) v(outn) i(vsupply) v(xdut.vc)
 .endc
 .end

@@ -18,6 +18,7 @@ COLUMNS = {
     "tap0": re.compile(r"v\((?:.*\.)?tap0\)"),
     "tap32": re.compile(r"v\((?:.*\.)?tap32\)"),
     "out": re.compile(r"v\((?:.*\.)?out\)"),
+    "outn": re.compile(r"v\((?:.*\.)?outn\)"),
     "supply": re.compile(r"i\((?:.*\.)?vsupply\)"),
 }
 
@@ -201,6 +202,7 @@ def measure(names, data, path, period, cycles, vdd, reset):
         return 100 * spans[0] / half
 
     tone = harmonics(time, columns["out"], period, cycles)
+    pair = harmonics(time, columns["out"] - columns["outn"], period, cycles)
 
     def idd():
         return -1e3 * mean_over(time, columns["supply"], start, t_end)
@@ -213,6 +215,9 @@ def measure(names, data, path, period, cycles, vdd, reset):
         ("fundamental_mv", lambda: 1e3 * tone[0]),
         ("hd2_dbc", lambda: dbc(tone[1], tone[0])),
         ("hd3_dbc", lambda: dbc(tone[2], tone[0])),
+        ("differential_fundamental_mv", lambda: 1e3 * pair[0]),
+        ("differential_hd2_dbc", lambda: dbc(pair[1], pair[0])),
+        ("differential_hd3_dbc", lambda: dbc(pair[2], pair[0])),
         ("idd_ma", idd),
     ]
 

@@ -66,7 +66,8 @@ def run():
     seed = os.environ.get("SIGNOFF_SEED") or "1"
 
     # one array, its edges at the trimmed vc and each cell's current
-    trim = decks.ngspice(folder, decks.deck("array_mismatch.sp"), ["vc_trim_v"])
+    trim = decks.ngspice(folder, decks.deck("array_mismatch.sp"),
+                        ["vc_trim_v", "trim_span_error_pct"])
     record = os.path.join(folder, "array_mismatch.dat")
     timing = decks.array_timing(record, vdd, cycles=2, mask=ALL_CELLS)
     weight, conductance = cell_currents(os.path.join(folder, "array_mismatch.log"))
@@ -97,6 +98,7 @@ def run():
         ("stage_fall_sigma_pct", 100 * fall_sigma),
         ("cell_sigma_pct", 100 * cell_sigma),
         ("vc_trim_v", trim["vc_trim_v"]),
+        ("trim_span_error_pct", trim["trim_span_error_pct"]),
     ])
 
 

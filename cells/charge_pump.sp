@@ -1,24 +1,18 @@
 * charge pump with its loop capacitor
-.subckt charge_pump vdd vss up dn icp rst vc
+.subckt charge_pump vdd vss up dn icp rst vc dump
 
 * pmos mirror from the 20 uA sink at icp; long and wide so up and down stay within 10%
 * from 0.35 V to vdd - 0.35 V
 xpd icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpu su icp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpm nd icp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpr dump icp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nmos mirror for the down current
 xnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnu sd nd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Both currents run all the time and are steered between vc and a dump node, so the
-* source drains never swing to the rails. The dump is a replica of the vc-to-current
-* converter at 8 uA, about its current at lock at tt, so it sits near vc. In a bench of the
-* detector and pump alone, each 10 mV between them moved 0.03 to 0.05 fC a cycle (ss_cold,
-* tt), under 3 ps of span.
-xrd dump dump rd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrr rd vss vss sky130_fd_pr__res_high_po w=0.69 l=11 mult=1
+* Both currents run all the time and are steered between vc and the dump node, which
+* vcdl_bias holds at vc, so the source drains never swing to the rails.
 
 * switch drive. Each vc switch is driven by an inverter and its dump switch one inverter
 * later, so the vc switch closes before the dump switch opens. The down side takes one

@@ -6,6 +6,11 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends pfd_inv
 
+.subckt pfd_inv_fall vdd vss a y
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+.ends pfd_inv_fall
+
 .subckt pfd_nand2 vdd vss a b y
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,24 +48,28 @@ x6 vdd vss q n3 clrb qb pfd_nand3
 
 .subckt pfd vdd vss rst ref fb up dn
 
-* ref is tap 0, compared on its falling edge, so it takes one inverter and fb two. A pass
-* gate on fb made dn follow fb 67 ps later than up follows ref on ss_cold, because both of its
-* devices lose their overdrive near mid-supply at 1.62 V and -40 C. The second inverter still
-* leaves dn 18 ps (tt) to 40 ps (ss_cold) late, as the detector bench reports.
-xiref vdd vss ref refb pfd_inv
+* ref and fb both rise at the compared edges (tap 0's fall and tap 32's rise). ref takes two
+* inverters to its flip-flop and fb four, because the ref side already has one stage more in
+* the array (its ref_driver) and the pump and detector leave dn about 30 ps long. The middle
+* pair of fb is a light pmos rise and a fast nmos fall, so it adds mostly pmos delay, as the
+* ref_driver does. Two plain inverters left ss_cold at -0.53% of T/2 and sf at +0.29%.
+xiref1 vdd vss ref refa pfd_inv
+xiref2 vdd vss refa refd pfd_inv
 xifb1 vdd vss fb fbb pfd_inv
-xifb2 vdd vss fbb fbd pfd_inv
+xifb2 vdd vss fbb fbc pfd_inv
+xifb3 vdd vss fbc fbe pfd_inv_fall
+xifb4 vdd vss fbe fbd pfd_inv
 
 * arming: released on the first rising edge of tap 0 after rst
 xirst vdd vss rst rstb pfd_inv
-xarm vdd vss ref rstb arm pfd_dff
+xarm vdd vss refa rstb arm pfd_dff
 
-* dummy load on fb for the arming flip-flop's two clock inputs on ref
-xfbload1 vdd vss fb vss vss fbload1 pfd_nand3
-xfbload2 vdd vss vss fb vss fbload2 pfd_nand3
+* dummy load on fbb for the arming flip-flop's two clock inputs on refa
+xfbload1 vdd vss fbb vss vss fbload1 pfd_nand3
+xfbload2 vdd vss vss fbb vss fbload2 pfd_nand3
 
 * detector
-xup vdd vss refb clrb up pfd_dff
+xup vdd vss refd clrb up pfd_dff
 xdn vdd vss fbd clrb dn pfd_dff
 
 * reset when both are set, or while disarmed. One gate from up and dn to the clear keeps

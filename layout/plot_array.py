@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image  # noqa: E402
 
 LAYER_PROPERTIES = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp")
-CLOSE_WIDTH = 34  # front dummy stage and slices 0 and 1, um
+CLOSE_WIDTH = 46  # front dummy column and slices 0 and 1, um
 
 
 def render(gds, box, width, folder, name):
@@ -39,7 +39,7 @@ def main(gds, png):
     top.imshow(row, extent=(whole.left, whole.right, whole.bottom, whole.top))
     top.set_title(f"tap_array as drawn ({os.path.basename(gds)}), {whole.width():.0f} um wide", fontsize=9)
     bottom.imshow(end, extent=(close.left, close.right, close.bottom, close.top))
-    bottom.set_title("left end: front dummy stage, slice 0 (even) and slice 1 (odd)", fontsize=9)
+    bottom.set_title("left end: front dummy column with a reference and the ref driver, slice 0 (even) and slice 1 (odd)", fontsize=9)
     for axes in (top, bottom):
         axes.set_xlabel("um", fontsize=8)
         axes.tick_params(labelsize=7)

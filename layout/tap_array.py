@@ -1,4 +1,4 @@
-# Maksin tap array on sky130: 33 slices in one row between two dummy stages
+# Maksin tap array on sky130: 33 slices in one row between two dummy columns
 import math
 import sys
 
@@ -10,16 +10,19 @@ NS_W, NS_L = 3.0, 0.25  # starving nmos, the slice has room for 8
 PI_W, PI_L = 2.0, 0.15  # inverter pmos
 NI_W, NI_L = 1.0, 0.15  # inverter nmos
 
-# tap gates (tap_gate_even.sp, tap_gate_odd.sp)
+# tap gate (tap_gate.sp, tap_shaper.sp)
 LOGIC_L = 0.15
 SEL_P_W, SEL_N_W = 0.84, 0.42  # static select and its inverter
-NAND_P_W, NAND_N_W = 0.8, 0.6  # even gate, tap input matched to the odd nor
-NOR_P_W, NOR_N_W = 1.0, 0.42  # odd gate, series pmos widened
-DRIVE_P_W, DRIVE_N_W = 1.6, 0.64  # switch driver
+TAP_P_W, TAP_N_W = 0.84, 0.42  # the two inverters after the tap
+NAND_P_W, NAND_N_W = 0.6, 0.5  # series nmos sized for equal crossings
+SHAPE_P_W, SHAPE_N_W = 1.0, 0.5  # first inverter of same
+PASS_P_W, PASS_N_W = 1.2, 0.6  # pass gate of inverse
+DRIVE_P_W, DRIVE_N_W = 1.6, 0.64  # output inverters
 
 # tap buffer (tap_buffer.sp)
 BUF1_P_W, BUF1_N_W = 0.84, 0.42  # near minimum, every tap carries one
 BUF2_P_W, BUF2_N_W = 2.8, 1.0  # drives the detector wire
+REF_P_W, REF_N_W = 2.8, 1.0  # ref driver
 
 # unit cell (current_cell.sp)
 SW_W, SW_L = 4.0, 0.15  # select switch
@@ -38,7 +41,7 @@ SRC_FINGER = 10.0
 NMOS_ROOM = NS_FINGER  # room for the stage nmos at w=8
 
 SLICES = 33
-PITCH = 11.0
+PITCH = 15.0
 SD = 0.29  # source or drain strip: contact and its clearance to the gates
 ENDCAP = 0.13
 
@@ -48,9 +51,10 @@ LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 # rows, from the bottom edge up
-OUT_STRAP = (0.4, 2.4)
-Y_SHIELD, Y_VBIAS = 3.3, 4.3  # a vss line keeps the out strap from coupling into vbias
-Y_CELL = 5.4  # bottom of the unit cell's devices
+OUTN_STRAP = (0.4, 2.4)
+OUT_STRAP = (2.9, 4.9)
+Y_SHIELD, Y_VBIAS = 5.8, 6.8  # a vss line keeps the out strap from coupling into vbias
+Y_CELL = 7.9  # bottom of the unit cell's devices
 Y_SW = Y_CELL - 0.5  # the switch's gate contact, below it
 CELL_TOP = Y_CELL + max(SRC_FINGER, SW_W, CAS_W, STEER_W)
 Y_VCAS = CELL_TOP - CAS_W - 0.5  # the cascode and steering pair hang from the top, near the gates
@@ -203,16 +207,21 @@ X_IN = 3.285  # the stage's input
 X_BIAS = 2.0  # vbp and vbn drop to their gates
 X_BUF1, X_BUF2 = 4.235, 5.235
 X_BUF = X_BUF2 + 2 * SD + LOGIC_L - SD / 2  # buffer output, up to the top edge
-X_DRIVE, X_TAP_GATE, X_SEL_INV, X_SEL_NOR = 6.235, 7.235, 8.675, 9.675
-X_TAP_SIDE, X_SEL_SIDE = 7.05, 9.49  # lanes where the gate outputs step aside
-X_DRIVE_DROP = 5.82  # the driver's output down to the unit cell, kept away from the tap gate's
+X_TAPB, X_TAPD, X_NAND = 6.27, 7.27, 8.27
+X_SHAPE, X_SAME, X_PASS, X_INVERSE = 9.71, 10.71, 11.71, 12.71
+X_SEL_INV, X_SEL_NOR = 13.71, 14.71
+X_NAND_SIDE, X_SEL_SIDE = X_NAND - 0.035, X_SEL_INV + 0.815  # lanes where the gate outputs step aside
+X_SAME_DROP = X_SAME + 2 * SD + LOGIC_L - SD / 2  # the shaper's outputs down to the steering pair
+X_INVERSE_DROP = X_INVERSE + 2 * SD + LOGIC_L - SD / 2
 X_SEL = X_SEL_INV + SD / 2
 X_TRI = X_SEL_NOR + SD + LOGIC_L / 2
 X_EN = X_TRI + LOGIC_L + SD
-X_STEER = X_DRIVE_DROP + 0.195  # steering pair between the two drops
-X_VDD = 0.645  # vdd strap from the top rail to the steering pair
-X_OUT = 7.6  # the unit cell's wire down to the out strap
+X_SOURCE = 6.68
+X_STEER = X_PASS  # steering pair between the two drops
+X_SWITCH = X_STEER + 3 * SD + 2 * STEER_L + 0.4
+X_OUTN, X_OUT = 10.35, 10.85  # the steering pair's wires down to the straps
 X_SHIELD = 5.0  # ties the shield line to the vss rail
+Y_G = Y_P + NAND_P_W / 2  # g along the pmos, from the nand to the shaper
 
 
 def stage(pen):
@@ -318,46 +327,81 @@ def nor2(pen, x, p_width, n_width, out):
     return p, gates
 
 
-def logic(pen, odd):
-    """Driver, tap nand (even) or nor (odd), select inverter and select nor; drops to the unit cell."""
-    # switch driver
-    drive_out, gate = inverter(pen, X_DRIVE, DRIVE_P_W, DRIVE_N_W, False)
-    pen.box("li", drive_out - 0.085, Y_N - DRIVE_N_W, drive_out + 0.085, Y_P)
-    jog(pen, gate, X_TAP_SIDE, LT)
-    pen.contact(X_TAP_SIDE, LT)
-    pen.mcon(drive_out, L2)
-    pen.hline("met1", X_DRIVE_DROP, drive_out, L2, 0.23)
-    pen.via1(X_DRIVE_DROP, L2)
+def follower(pen, x, p_width, n_width, source):
+    """Inverter fed by li from the output strip at its left; returns its output strip."""
+    out, gate = inverter(pen, x, p_width, n_width, True)
+    jog(pen, gate, x - 0.085, LT)
+    pen.contact(x - 0.085, LT)
+    li_bridge(pen, source, x - 0.085, LT, 0.35)
+    pen.box("li", out - 0.085, Y_N - n_width, out + 0.085, Y_P)
+    return out
 
-    # tap gate
-    x = X_TAP_GATE
-    if not odd:
-        p, gates, _ = pen.mos(x, Y_P, NAND_P_W, [LOGIC_L] * 2, ["onb", "vdd", "onb"])
-        n, _, _ = pen.mos(x, Y_N - NAND_N_W, NAND_N_W, [LOGIC_L] * 2, ["onb", None, "vss"])
-        to_vdd(pen, p[1], Y_P + NAND_P_W)
-        to_vss(pen, n[2], Y_N - NAND_N_W)
-        for strip in (p[0], p[2]):
-            pen.mcon(strip, Y_P + NAND_P_W / 2)
-        pen.hline("met1", p[0] - 0.13, p[2] + 0.13, Y_P + NAND_P_W / 2, 0.23)
-        tap, sel = gates
-        pen.contact(centre(tap), LT, up="met1")
-        jog(pen, sel, X_SEL - 0.33, LT)
-        pen.contact(X_SEL - 0.33, LT)
-        li_bridge(pen, X_SEL - 0.33, X_SEL, LT, 0.35)
-    else:
-        p, gates = nor2(pen, x, NOR_P_W, NOR_N_W, "on")
-        selb, tap = gates
-        pen.contact(centre(selb), L4, up="met1")
-        pen.hline("met1", centre(selb), X_SEL_SIDE, L4, 0.23)
-        pen.mcon(X_SEL_SIDE, L4)
-        pen.contact(centre(tap), LT, up="met1")
-    bulge(pen, p[0], X_TAP_SIDE, L2, L5)
+
+def tap_gate(pen):
+    """Two inverters from the tap, the nand with sel, the shaper and the static select; drops to the unit cell."""
+    # tap inverters
+    tapb, gate = inverter(pen, X_TAPB, TAP_P_W, TAP_N_W, True)
+    jog(pen, gate, X_TAPB - 0.085, LT)
+    pen.contact(X_TAPB - 0.085, LT, up="met1")
+    pen.box("li", tapb - 0.085, Y_N - TAP_N_W, tapb + 0.085, Y_P)
+    tapd = follower(pen, X_TAPD, TAP_P_W, TAP_N_W, tapb)
+    pen.mcon(tapd, L4)
+
+    # nand of tapd and sel; g meets its pmos drains on met1 and runs on to the pass gate
+    p, gates, _ = pen.mos(X_NAND, Y_P, NAND_P_W, [LOGIC_L] * 2, ["g", "vdd", "g"])
+    n, _, _ = pen.mos(X_NAND, Y_N - NAND_N_W, NAND_N_W, [LOGIC_L] * 2, ["g", None, "vss"])
+    to_vdd(pen, p[1], Y_P + NAND_P_W)
+    to_vss(pen, n[2], Y_N - NAND_N_W)
     for gate in gates:
         column(pen, gate, Y_N, Y_P)
-    pen.mcon(X_TAP_SIDE, L2)
-    pen.via1(X_TAP_SIDE, L2)
+    tap_in, sel_in = gates
+    pen.contact(centre(tap_in), L4, up="met1")
+    pen.hline("met1", tapd, centre(tap_in), L4, 0.23)
+    pen.contact(centre(sel_in), L2, up="met1")
+    pen.hline("met1", centre(sel_in), X_SEL, L2, 0.23)
+    bulge(pen, p[0], X_NAND_SIDE, L2, L5)
+    for strip in (p[0], p[2]):
+        pen.mcon(strip, Y_G)
 
-    # select inverter, sel down to the switch
+    # shaper: two inverters give same
+    a, gate = inverter(pen, X_SHAPE, SHAPE_P_W, SHAPE_N_W, True)
+    pen.box("li", a - 0.085, Y_N - SHAPE_N_W, a + 0.085, Y_P)
+    jog(pen, gate, X_SHAPE - 0.085, L5)
+    pen.contact(X_SHAPE - 0.085, L5, up="met1")
+    pen.vline("met1", X_SHAPE - 0.085, L5, Y_G, 0.23)
+    same = follower(pen, X_SAME, DRIVE_P_W, DRIVE_N_W, a)
+
+    # pass gate and one inverter give inverse
+    strips, (p_gate,), _ = pen.mos(X_PASS, Y_P, PASS_P_W, [LOGIC_L], ["g", "b"])
+    _, (n_gate,), _ = pen.mos(X_PASS, Y_N - PASS_N_W, PASS_N_W, [LOGIC_L], ["g", "b"])
+    g, b = strips
+    for strip, low in ((g, Y_N - PASS_N_W), (b, Y_N - PASS_N_W)):
+        pen.box("li", strip - 0.085, low, strip + 0.085, Y_P)
+    pen.mcon(g, Y_G)
+    pen.hline("met1", p[0] - 0.13, g + 0.13, Y_G, 0.32)
+    inverse = follower(pen, X_INVERSE, DRIVE_P_W, DRIVE_N_W, b)
+
+    # The pass gate's two gates part in the channel and step right past b, pmos to vss and nmos to vdd.
+    tie = b + 0.345
+    column(pen, p_gate, L5, Y_P)
+    jog(pen, p_gate, tie, L5)
+    pen.contact(tie, L5, up="met2")
+    pen.vline("met2", tie, Y_PTAP, L5, 0.2)
+    pen.via1(tie, Y_PTAP)
+    column(pen, n_gate, Y_N, L1)
+    jog(pen, n_gate, tie, L1)
+    pen.contact(tie, L1, up="met1")
+    pen.hline("met1", centre(n_gate), tie, L1, 0.23)
+    pen.via1(centre(n_gate), L1)
+    pen.vline("met2", centre(n_gate), L1, Y_NTAP, 0.2)
+    pen.via1(centre(n_gate), Y_NTAP)
+
+    # same and inverse down to the unit cell
+    for x in (same, inverse):
+        pen.mcon(x, L4)
+        pen.via1(x, L4)
+
+    # select inverter, sel down to the switch and across to the nand
     sel, gate = inverter(pen, X_SEL_INV, SEL_P_W, SEL_N_W, False)
     pen.box("li", sel - 0.085, Y_N - SEL_N_W, sel + 0.085, Y_P)
     jog(pen, gate, X_SEL_SIDE, L4)
@@ -381,40 +425,53 @@ def logic(pen, odd):
         pen.at("met2", x, y, 0.28, 0.37)
 
 
+def source_and_switch(pen):
+    """Source and select switch, joined by s1; returns the source's drain strips, its right edge and the switch's gate."""
+    count, finger = fingers(SRC_W, SRC_FINGER)
+    nets = ["drain" if n % 2 == 0 else "s1" for n in range(count + 1)]
+    src, src_gates, right = pen.mos(X_SOURCE, Y_CELL, finger, [SRC_L] * count, nets)
+    sw, (sw_gate,), _ = pen.mos(X_SWITCH, Y_CELL, SW_W, [SW_L], ["s1", "vss"])
+    to_vss(pen, sw[1], Y_CELL + SW_W)
+    s1 = [strip for strip, net in zip(src, nets) if net == "s1"] + [sw[0]]
+    for strip in s1:
+        pen.mcon(strip, Y_CELL + 3.5)
+    pen.hline("met1", min(s1) - 0.13, max(s1) + 0.13, Y_CELL + 3.5, 0.23)
+
+    # source gate up from the vbias rail, switch gate to a contact below it
+    pen.box("poly", src_gates[0][0], Y_CELL - 0.33, src_gates[-1][1], Y_CELL - 0.13)
+    riser = centre(src_gates[0])
+    column(pen, (riser - 0.075, riser + 0.075), Y_VBIAS, Y_CELL - 0.13)
+    pen.contact(riser, Y_VBIAS, up="met3")
+    column(pen, sw_gate, Y_SW, Y_CELL)
+    jog(pen, sw_gate, X_SEL, Y_SW)
+    pen.contact(X_SEL, Y_SW, up="met2")
+    drains = [strip for strip, net in zip(src, nets) if net == "drain"]
+    return drains, right, riser
+
 
 def unit_cell(pen, odd):
-    """Source, cascode, steering pair and switch; on and onb arrive on met2 from the gates above."""
+    """Source, cascode, steering pair and switch; on and onb arrive on met2 from the gate above."""
     gap = 0.4
-    count, finger = fingers(SRC_W, SRC_FINGER)
-    nets = ["s2" if n % 2 == 0 else "s1" for n in range(count + 1)]
-    src, src_gates, right = pen.mos(0.25, Y_CELL, finger, [SRC_L] * count, nets)
+    drains, right, _ = source_and_switch(pen)
     cas, cas_gates, right = pen.mos(right + gap, CELL_TOP - CAS_W, CAS_W, [CAS_L], ["s2", "s3"])
     assert right + 0.27 <= X_STEER, "the source and cascode reach into the steering pair"
     y_steer = CELL_TOP - STEER_W
-    steer, gates, right = pen.mos(X_STEER, y_steer, STEER_W, [STEER_L] * 2, ["vdd", "s3", "out"])
+    steer, gates, _ = pen.mos(X_STEER, y_steer, STEER_W, [STEER_L] * 2, ["outn", "s3", "out"])
     off_gate, on_gate = gates
-    sw, sw_gates, _ = pen.mos(right + gap, Y_CELL, SW_W, [SW_L], ["s1", "vss"])
-    to_vss(pen, sw[1], Y_CELL + SW_W)
 
     # inner nodes on met1 across the devices
-    s1 = [strip for strip, net in zip(src, nets) if net == "s1"] + [sw[0]]
-    s2 = [strip for strip, net in zip(src, nets) if net == "s2"] + [cas[0]]
-    for y, strips in ((Y_CELL + 3.5, s1), (CELL_TOP - 3.0, s2), (y_steer + 0.4, [cas[1], steer[1]])):
+    for y, strips in ((CELL_TOP - 3.0, drains + [cas[0]]), (y_steer + 0.4, [cas[1], steer[1]])):
         for strip in strips:
             pen.mcon(strip, y)
         pen.hline("met1", min(strips) - 0.13, max(strips) + 0.13, y, 0.23)
 
-    # vdd from the top rail; out steps clear of the tap gate's drop, then down to the strap
-    pen.mcon(steer[0], y_steer + 1.6)
-    pen.hline("met1", X_VDD, steer[0], y_steer + 1.6, 0.23)
-    pen.via1(X_VDD, y_steer + 1.6)
-    pen.vline("met2", X_VDD, y_steer + 1.6, Y_NTAP, 0.2)
-    pen.via1(X_VDD, Y_NTAP)
-    pen.mcon(steer[2], y_steer + 1.0)
-    pen.hline("met1", steer[2], X_OUT, y_steer + 1.0, 0.23)
-    pen.via1(X_OUT, y_steer + 1.0)
-    pen.vline("met2", X_OUT, sum(OUT_STRAP) / 2, y_steer + 1.0, 0.2)
-    pen.via2(X_OUT, sum(OUT_STRAP) / 2)
+    # outn and out step left, then down to their straps
+    for strip, x, y, strap in ((steer[0], X_OUTN, y_steer + 1.6, OUTN_STRAP), (steer[2], X_OUT, y_steer + 1.0, OUT_STRAP)):
+        pen.mcon(strip, y)
+        pen.hline("met1", x, strip, y, 0.23)
+        pen.via1(x, y)
+        pen.vline("met2", x, sum(strap) / 2, y, 0.2)
+        pen.via2(x, sum(strap) / 2)
 
     # steering gates below the pair: on near, onb far
     near, far = y_steer - 0.5, y_steer - 1.05
@@ -423,28 +480,40 @@ def unit_cell(pen, odd):
     pen.contact(centre(off_gate), far, up="met1")
     column(pen, on_gate, near, y_steer)
     pen.contact(centre(on_gate), near, up="met1")
-    onb_drop, on_drop = (X_DRIVE_DROP, X_TAP_SIDE) if odd else (X_TAP_SIDE, X_DRIVE_DROP)
+    onb_drop, on_drop = (X_INVERSE_DROP, X_SAME_DROP) if odd else (X_SAME_DROP, X_INVERSE_DROP)
     for drop, gate, y in ((onb_drop, off_gate, far), (on_drop, on_gate, near)):
         pen.hline("met1", drop, centre(gate), y, 0.23)
         pen.via1(drop, y)
-        pen.vline("met2", drop, y, L2, 0.2)
+        pen.vline("met2", drop, y, L4, 0.2)
 
-    # bias gates drop from their met3 rails
+    # cascode gate from its met3 rail; the shield line to vss
     gate = cas_gates[0]
     column(pen, gate, Y_VCAS, CELL_TOP - CAS_W)
     pen.contact(centre(gate), Y_VCAS, width=CAS_L, up="met3")
-    pen.box("poly", src_gates[0][0], Y_CELL - 0.33, src_gates[-1][1], Y_CELL - 0.13)
-    riser = (X_BIAS - 0.075, X_BIAS + 0.075)
-    column(pen, riser, Y_VBIAS, Y_CELL - 0.13)
-    pen.contact(X_BIAS, Y_VBIAS, up="met3")
     pen.via2(X_SHIELD, Y_SHIELD)
     pen.vline("met2", X_SHIELD, Y_SHIELD, Y_PTAP, 0.2)
 
-    # switch gate from sel
-    gate = sw_gates[0]
-    column(pen, gate, Y_SW, Y_CELL)
-    jog(pen, gate, X_SEL, Y_SW)
-    pen.contact(X_SEL, Y_SW, up="met2")
+
+def cell_reference(pen):
+    """Reference diode of the unit sources: their switch and source where a cell has them, switch on, drain to vbias."""
+    drains, _, riser = source_and_switch(pen)
+    for strip in drains:
+        pen.mcon(strip, Y_CELL + 0.2)
+        pen.vline("met1", strip, Y_VBIAS, Y_CELL + 0.2, 0.23)
+    pen.hline("met1", min(drains), riser, Y_VBIAS, 0.23)
+    pen.vline("met2", X_SEL, Y_SW, Y_NTAP, 0.2)
+    pen.via1(X_SEL, Y_NTAP)
+
+
+def ref_driver(pen):
+    """Inverter from slice 0's buffer to ref, where a slice has its buffer's output stage; the top cell brings b0 in at L2."""
+    out, gate = inverter(pen, X_BUF2, REF_P_W, REF_N_W, True)
+    jog(pen, gate, X_BUF2 - 0.085, L2)
+    pen.contact(X_BUF2 - 0.085, L2, up="met1")
+    pen.box("li", out - 0.085, Y_N - REF_N_W, out + 0.085, Y_P)
+    pen.mcon(out, L4)
+    pen.via1(out, L4)
+    pen.vline("met2", out, L4, HEIGHT, 0.2)
 
 
 def slice_cell(layout, name, odd):
@@ -453,17 +522,20 @@ def slice_cell(layout, name, odd):
     rails(pen)
     stage(pen)
     buffer(pen)
-    logic(pen, odd)
+    tap_gate(pen)
     unit_cell(pen, odd)
     pen.finish()
     return cell
 
 
-def dummy_cell(layout):
-    cell = layout.create_cell("tap_array_dummy")
+def dummy_cell(layout, name, front):
+    cell = layout.create_cell(name)
     pen = Pen(layout, cell)
     rails(pen, end=True)
     stage(pen)
+    cell_reference(pen)
+    if front:
+        ref_driver(pen)
     pen.finish()
     return cell
 
@@ -476,26 +548,30 @@ def main(path):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("tap_array")
-    even, odd, dummy = slice_cell(layout, "tap_slice_even", False), slice_cell(layout, "tap_slice_odd", True), dummy_cell(layout)
+    even, odd = slice_cell(layout, "tap_slice_even", False), slice_cell(layout, "tap_slice_odd", True)
+    front, end = dummy_cell(layout, "tap_array_front", True), dummy_cell(layout, "tap_array_end", False)
 
     # one row, all in one orientation
     origins = [PITCH * (k + 1) for k in range(SLICES)]
-    top.insert(db.DCellInstArray(dummy.cell_index(), db.DTrans(0, 0)))
+    top.insert(db.DCellInstArray(front.cell_index(), db.DTrans(0, 0)))
     for k, x in enumerate(origins):
         top.insert(db.DCellInstArray((odd if k % 2 else even).cell_index(), db.DTrans(x, 0)))
-    top.insert(db.DCellInstArray(dummy.cell_index(), db.DTrans(PITCH * (SLICES + 1), 0)))
+    top.insert(db.DCellInstArray(end.cell_index(), db.DTrans(PITCH * (SLICES + 1), 0)))
     pen = Pen(layout, top)
     width = PITCH * (SLICES + 2)
 
-    # rails along the array
+    # rails along the array, fed from both ends
     rails_at = {"vdd": (Y_NTAP, 0.8), "vbp": (L5, 0.4), "tri": (LT, 0.4), "vbn": (L1, 0.4),
                 "vss": (Y_PTAP, 0.8), "vcas": (Y_VCAS, 0.4), "vbias": (Y_VBIAS, 0.4)}
     for name, (y, size) in rails_at.items():
         pen.hline("met3", 0, width, y, size)
         label(layout, top, "met3", name, 0.5, y)
-    pen.box("met3", 0, OUT_STRAP[0], width, OUT_STRAP[1])
+        if name != "tri":
+            label(layout, top, "met3", name, width - 0.5, y)
+    for name, strap in (("out", OUT_STRAP), ("outn", OUTN_STRAP)):
+        pen.box("met3", 0, strap[0], width, strap[1])
+        label(layout, top, "met3", name, 0.5, sum(strap) / 2)
     pen.hline("met3", 0, width, Y_SHIELD, 0.4)
-    label(layout, top, "met3", "out", 0.5, sum(OUT_STRAP) / 2)
 
     # tri and en to each slice; the last slice ties both to vss
     for k, x in enumerate(origins[:-1]):
@@ -504,8 +580,12 @@ def main(path):
     pen.at("via2", origins[-1] + X_TRI, Y_PTAP, 0.2, 0.2)
     pen.at("via2", origins[-1] + X_EN, Y_PTAP, 0.2, 0.2)
 
-    # ref and fb: equal wires from the end buffers to the middle of the top edge
-    ref, fb = origins[0] + X_BUF, origins[-1] + X_BUF
+    # b0 from slice 0's buffer to the ref driver in the front dummy
+    pen.hline("met1", X_BUF2 - 0.085, origins[0] + X_BUF, L2, 0.23)
+    pen.mcon(origins[0] + X_BUF, L2)
+
+    # ref and fb: equal wires from the ref driver and slice 32's buffer to the middle of the top edge
+    ref, fb = X_BUF, origins[-1] + X_BUF
     middle = (ref + fb) / 2
     for x, end in ((ref, middle - 0.5), (fb, middle + 0.5)):
         pen.vline("met2", x, HEIGHT - 0.2, Y_TRACK + 0.2, 0.2)

@@ -19,48 +19,64 @@ VDD = 1.8
 CYCLES = 20
 RAMP = 40e-12
 PHASE = 0.4e-9
+INSERTION = 150e-12
+SLICES = 33
 CELLS = [5, 7, 8, 10]
+ALL_CYCLES = 7
 
 
-def pulses(time, rises, width):
-    """Square pulses of `width` from each rise, with linear edges."""
+def pulses(rises, width):
+    """Corners of square pulses of `width` from each rise, with linear edges."""
     points, levels = [0.0], [0.0]
     for at in rises:
         points += [at - RAMP / 2, at + RAMP / 2, at + width - RAMP / 2, at + width + RAMP / 2]
         levels += [0.0, VDD, VDD, 0.0]
-    return np.interp(time, points, levels)
+    return np.array(points), np.array(levels)
 
 
 def build(span=HALF, even_delay=50e-12, odd_delay=50e-12, on_error=0.0, late_cell=None,
-          hd2=-50.0, hd3=-45.0, drop=()):
-    time = np.arange(0, CYCLES * PERIOD + PHASE, 2e-12)
-    launches = PHASE + PERIOD * np.arange(CYCLES)
-    names, columns = ["time"], [time]
+          hd2=-50.0, hd3=-45.0, drop=(), insertion=INSERTION, shifts=None, cycles=CYCLES,
+          every_tap=False):
+    """Array record; `shifts` moves tap k by a time, or by one time per cycle.
 
-    def add(name, values):
+    With every_tap the record is that of the run with every tap selected: clk0 and the taps."""
+    launches = PHASE + PERIOD * np.arange(cycles)
+    shifts = shifts or {}
+    waves = {"v(clk0)": pulses(launches - insertion, HALF)}
+    edges = {}
+    for k in range(SLICES):
+        edges[k] = launches + k * span / 32 + shifts.get(k, 0.0)
+        # an odd tap is inverted: it falls at its ideal time and its cell turns on then
+        points, levels = pulses(edges[k], HALF)
+        waves[f"v(xarray.tap{k})"] = (points, VDD - levels if k % 2 else levels)
+
+    if not every_tap:
+        omega = 2 * np.pi / PERIOD
+        a1 = 0.25
+
+        def out(time):
+            return (VDD - 0.27 + a1 * np.sin(omega * time)
+                    + a1 * 10 ** (hd2 / 20) * np.sin(2 * omega * time + 0.4)
+                    + a1 * 10 ** (hd3 / 20) * np.sin(3 * omega * time - 0.9))
+        waves["v(out)"] = out
+        for k in CELLS:
+            turn_on = edges[k] + (odd_delay if k % 2 else even_delay)
+            width = HALF + on_error + (30e-12 if k == late_cell else 0.0)
+            waves[f"v(xarray.xs{k}.on)"] = pulses(turn_on, width)
+
+    # Every pulse is straight between its corners, so a coarse grid through all
+    # the corners keeps each edge exact and the record small.
+    t_end = cycles * PERIOD + PHASE
+    corners = [wave[0] for wave in waves.values() if isinstance(wave, tuple)]
+    time = np.unique(np.concatenate([np.linspace(0, t_end, cycles * 500 + 1)] + corners))
+    time = time[(time >= 0) & (time <= t_end)]
+    time = time[np.append(True, np.diff(time) > 1e-15)]
+
+    names, columns = ["time"], [time]
+    for name, wave in waves.items():
         if name not in drop:
             names.append(name)
-            columns.append(values)
-
-    add("v(xarray.tap0)", pulses(time, launches, HALF))
-    add("v(xarray.tap32)", pulses(time, launches + span, HALF))
-    omega = 2 * np.pi / PERIOD
-    a1 = 0.25
-    out = (VDD - 0.27 + a1 * np.sin(omega * time) + a1 * 10 ** (hd2 / 20) * np.sin(2 * omega * time + 0.4)
-           + a1 * 10 ** (hd3 / 20) * np.sin(3 * omega * time - 0.9))
-    add("v(out)", out)
-    for k in CELLS:
-        ideal = launches + k * span / 32
-        if k % 2:
-            # an odd tap is inverted: it falls at its ideal time and its cell turns on then
-            tap = VDD - pulses(time, ideal, HALF)
-            turn_on = ideal + odd_delay
-        else:
-            tap = pulses(time, ideal, HALF)
-            turn_on = ideal + even_delay
-        width = HALF + on_error + (30e-12 if k == late_cell else 0.0)
-        add(f"v(xarray.tap{k})", tap)
-        add(f"v(xarray.xs{k}.on)", pulses(time, turn_on, width))
+            columns.append(np.interp(time, *wave) if isinstance(wave, tuple) else wave(time))
     return names, np.column_stack(columns)
 
 
@@ -71,12 +87,27 @@ def write(path, names, data):
     return path
 
 
-def figures_of(tmp_path, capsys, **options):
-    path = write(tmp_path / "array.dat", *build(**options))
-    code = array_measure.main(["--vdd", str(VDD), str(path)])
+def write_all(path, every=None, **options):
+    """Record with every tap selected, timed like the sine record unless `every` says otherwise."""
+    timing = {key: options[key] for key in ("span", "insertion", "shifts") if key in options}
+    timing.update(every or {})
+    return write(path, *build(cycles=ALL_CYCLES, every_tap=True, **timing))
+
+
+def run(capsys, *arguments):
+    try:
+        code = array_measure.main(["--vdd", str(VDD)] + [str(argument) for argument in arguments])
+    except SystemExit as stop:
+        code = stop.code
     out, err = capsys.readouterr()
     values = dict(line.split(" = ") for line in out.splitlines())
     return code, {name: float(value) for name, value in values.items()}, err
+
+
+def figures_of(tmp_path, capsys, every=None, arguments=(), **options):
+    path = write(tmp_path / "array.dat", *build(**options))
+    write_all(tmp_path / "array_all.dat", every, **options)
+    return run(capsys, *arguments, path)
 
 
 def test_known_record(tmp_path, capsys):
@@ -91,6 +122,8 @@ def test_known_record(tmp_path, capsys):
     assert figures["fundamental_mv"] == pytest.approx(250.0, abs=0.5)
     assert figures["hd2_dbc"] == pytest.approx(-50.0, abs=0.2)
     assert figures["hd3_dbc"] == pytest.approx(-45.0, abs=0.2)
+    assert figures["tap_error_ps"] == pytest.approx(50.0, abs=0.01)
+    assert figures["tap_change_ps"] == pytest.approx(0.0, abs=0.01)
 
 
 @pytest.mark.parametrize("even, odd, skew", [(50e-12, 80e-12, 30.0), (80e-12, 50e-12, -30.0)])
@@ -124,10 +157,33 @@ def test_missing_column_fails(tmp_path, capsys, dropped):
     assert "array_measure" in err
 
 
+@pytest.mark.parametrize("dropped, told", [("v(clk0)", "clk0"), ("v(xarray.tap13)", "[13]")])
+def test_missing_tap_time_column_fails(tmp_path, capsys, dropped, told):
+    code, figures, err = figures_of(tmp_path, capsys, drop=(dropped,))
+    assert code != 0
+    assert "tap_error_ps" not in figures
+    assert "tap_change_ps" not in figures
+    assert "tap_error_ps: need" in err or "tap_error_ps: no tap column" in err
+    assert told in err
+    assert figures["span_error_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("dropped, told", [("v(clk0)", "clk0"), ("v(xarray.tap0)", "[0]"),
+                                           ("v(xarray.tap20)", "[20]")])
+def test_missing_column_in_all_record_fails(tmp_path, capsys, dropped, told):
+    code, figures, err = figures_of(tmp_path, capsys, every={"drop": (dropped,)})
+    assert code != 0
+    assert "tap_change_ps" not in figures
+    assert "tap_change_ps" in err
+    assert told in err
+    assert figures["tap_error_ps"] == pytest.approx(0.0, abs=0.01)
+
+
 def test_extracted_names(tmp_path, capsys):
     # an extracted array names the slice's net xs5_on, not xs5.on
     names, data = build(odd_delay=70e-12)
     names = [name.replace(".on)", "_on)") for name in names]
+    write_all(tmp_path / "array_all.dat")
     code = array_measure.main(["--vdd", str(VDD), str(write(tmp_path / "array.dat", names, data))])
     out, err = capsys.readouterr()
     assert code == 0, err
@@ -145,6 +201,7 @@ def test_odd_cells_missing_fails(tmp_path, capsys):
 def test_garbled_record_fails(tmp_path, capsys):
     names, data = build()
     path = write(tmp_path / "array.dat", names, data)
+    write_all(tmp_path / "array_all.dat")
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
@@ -155,3 +212,154 @@ def test_garbled_record_fails(tmp_path, capsys):
 def test_missing_file_fails(tmp_path, capsys):
     assert array_measure.main(["--vdd", str(VDD), str(tmp_path / "none.dat")]) != 0
     assert "cannot read" in capsys.readouterr().err
+
+
+# tap times
+
+def test_taps_on_the_grid(tmp_path, capsys):
+    code, figures, err = figures_of(tmp_path, capsys)
+    assert code == 0, err
+    assert list(figures)[:2] == ["tap_error_ps", "tap_change_ps"]
+    assert figures["tap_error_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["tap_change_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("tap, shift", [(13, 7e-12), (20, -9e-12), (1, 4e-12), (32, -6e-12),
+                                        (0, 5e-12)])
+def test_planted_tap_error(tmp_path, capsys, tap, shift):
+    code, figures, err = figures_of(tmp_path, capsys, shifts={tap: shift})
+    assert code == 0, err
+    assert figures["tap_error_ps"] == pytest.approx(1e12 * abs(shift), abs=0.01)
+    assert figures["tap_change_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_tap_error_is_the_largest(tmp_path, capsys):
+    code, figures, err = figures_of(tmp_path, capsys, shifts={9: 5e-12, 22: -12e-12, 27: 8e-12})
+    assert code == 0, err
+    assert figures["tap_error_ps"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_tap_error_is_not_moved_by_insertion(tmp_path, capsys):
+    code, figures, err = figures_of(tmp_path, capsys, insertion=900e-12)
+    assert code == 0, err
+    assert figures["tap_error_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+# The 16 periods judged end at 200.4 ns and hold the whole cycles after the
+# clk0 edges from 50.25 ns to 190.25 ns, fifteen of them.
+@pytest.mark.parametrize("late, error", [(range(0, 5), 0.0), (range(15, 20), 10.0)])
+def test_tap_error_is_the_mean_over_judged_cycles(tmp_path, capsys, late, error):
+    shift = np.zeros(CYCLES)
+    shift[list(late)] = 30e-12
+    code, figures, err = figures_of(tmp_path, capsys, shifts={11: shift}, every={"shifts": {}})
+    assert code == 0, err
+    assert figures["tap_error_ps"] == pytest.approx(error, abs=0.01)
+
+
+@pytest.mark.parametrize("tap, move", [(0, 6e-12), (17, -8e-12), (32, 5e-12)])
+def test_tap_moved_in_all_record(tmp_path, capsys, tap, move):
+    code, figures, err = figures_of(tmp_path, capsys, every={"shifts": {tap: move}})
+    assert code == 0, err
+    assert figures["tap_change_ps"] == pytest.approx(1e12 * abs(move), abs=0.01)
+    assert figures["tap_error_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_tap_change_is_against_the_input_edge(tmp_path, capsys):
+    code, figures, err = figures_of(tmp_path, capsys, every={"insertion": INSERTION + 10e-12})
+    assert code == 0, err
+    assert figures["tap_change_ps"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_tap_change_compares_like_taps(tmp_path, capsys):
+    code, figures, err = figures_of(tmp_path, capsys, shifts={13: 7e-12},
+                                    every={"shifts": {13: 7e-12, 14: -3e-12}})
+    assert code == 0, err
+    assert figures["tap_error_ps"] == pytest.approx(7.0, abs=0.01)
+    assert figures["tap_change_ps"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_all_cycles_option(tmp_path, capsys):
+    # The tap moves only in the all record's first four cycles. The last two
+    # judge the edge at 60.25 ns alone, the last five the four from 30.25 ns.
+    move = np.zeros(ALL_CYCLES)
+    move[:4] = 12e-12
+    every = {"shifts": {9: move}}
+    code, figures, err = figures_of(tmp_path, capsys, every=every)
+    assert code == 0, err
+    assert figures["tap_change_ps"] == pytest.approx(0.0, abs=0.01)
+
+    code, figures, err = figures_of(tmp_path, capsys, every=every, arguments=("--all-cycles", 5))
+    assert code == 0, err
+    assert figures["tap_change_ps"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_no_all_cycles_is_refused(tmp_path, capsys):
+    code, figures, err = figures_of(tmp_path, capsys, arguments=("--all-cycles", 0))
+    assert code != 0
+    assert not figures
+    assert "--all-cycles" in err
+
+
+@pytest.mark.parametrize("cycles", [8])
+def test_all_cycles_beyond_the_record_fails(tmp_path, capsys, cycles):
+    code, figures, err = figures_of(tmp_path, capsys, arguments=("--all-cycles", cycles))
+    assert code != 0
+    assert "tap_change_ps" not in figures
+    assert "tap_change_ps" in err
+    assert figures["tap_error_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_all_record_given_by_name(tmp_path, capsys):
+    path = write(tmp_path / "array.dat", *build())
+    every = write_all(tmp_path / "every.dat", {"shifts": {25: 4e-12}})
+    write_all(tmp_path / "array_all.dat")
+    code, figures, err = run(capsys, path, every)
+    assert code == 0, err
+    assert figures["tap_change_ps"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_missing_all_record_fails(tmp_path, capsys):
+    path = write(tmp_path / "array.dat", *build())
+    code, figures, err = run(capsys, path)
+    assert code != 0
+    assert figures == {}
+    assert "cannot read" in err
+    assert "array_all.dat" in err
+
+    code, figures, err = run(capsys, path, tmp_path / "every.dat")
+    assert code != 0
+    assert figures == {}
+    assert "every.dat" in err
+
+
+def test_records_from_run_folder(tmp_path, capsys, monkeypatch):
+    figures_of(tmp_path, capsys, every={"shifts": {30: -5e-12}})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code, figures, err = run(capsys)
+    assert code == 0, err
+    assert figures["tap_change_ps"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_clock_names(tmp_path, capsys):
+    names, data = build(shifts={6: 3e-12})
+    names[names.index("v(clk0)")] = "v(xclkrx.clk0)"
+    names.append("v(xclk0)")
+    data = np.column_stack([data, np.zeros(len(data))])
+    path = write(tmp_path / "array.dat", names, data)
+    write_all(tmp_path / "array_all.dat", shifts={6: 3e-12})
+    code, figures, err = run(capsys, path)
+    assert code == 0, err
+    assert figures["tap_error_ps"] == pytest.approx(3.0, abs=0.01)
+    assert figures["tap_change_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_two_clock_columns_fail(tmp_path, capsys):
+    names, data = build()
+    names.append("v(xarray.clk0)")
+    data = np.column_stack([data, data[:, names.index("v(clk0)")]])
+    path = write(tmp_path / "array.dat", names, data)
+    write_all(tmp_path / "array_all.dat")
+    code, figures, err = run(capsys, path)
+    assert code != 0
+    assert "tap_error_ps" not in figures
+    assert "clk0" in err

@@ -35,7 +35,7 @@ def write(path, names, columns):
 
 
 def array_record(path, stage_up, stage_down, gate_on, gate_off, cycles=4, start=0.5e-9,
-                 clock_delay=0.3e-9, duty=0.5):
+                 clock_delay=0.3e-9, duty=0.5, mask=(1 << 32) - 1):
     """Taps whose rising-wave edges are spaced by stage_up and falling-wave edges by stage_down."""
     time = np.arange(0, cycles * PERIOD + 0.4e-9, STEP)
     names, columns = ["v(clk)"], [time]
@@ -54,8 +54,12 @@ def array_record(path, stage_up, stage_down, gate_on, gate_off, cycles=4, start=
     for k in range(32):
         on = [a + ups[k] + gate_on[k] for a, _ in waves]
         off = [b + downs[k] + gate_off[k] for _, b in waves]
+        drive = square(time, on, off)
+        if not mask >> k & 1:
+            # an unselected cell's gate holds on high in even slices and low in odd ones
+            drive = np.full_like(time, 0.0 if k % 2 else VDD)
         names += [f"v(xarray.xs{k}_on)", f"v(xarray.xs{k}_onb)"]
-        columns += [square(time, on, off), VDD - square(time, on, off)]
+        columns += [drive, VDD - drive]
     write(path, names, columns)
 
 
@@ -87,6 +91,22 @@ def test_array_timing_fills_unselected_cells_by_parity(tmp_path):
     assert timing["gate_on_ps"][31] == pytest.approx(230, abs=0.3)
     with pytest.raises(MeasureError):
         decks.array_timing(str(path), VDD, mask=0b100)
+
+
+def test_array_timing_reads_every_tap_with_the_sine_mask(tmp_path):
+    stage = np.linspace(150e-12, 162e-12, 32)
+    gate_on = np.where(np.arange(32) % 2, 230e-12, 170e-12)
+    gate_off = np.where(np.arange(32) % 2, 172e-12, 187e-12)
+    path = tmp_path / "array.dat"
+    array_record(path, stage, stage, gate_on, gate_off, mask=decks.MASK)
+    timing = decks.array_timing(str(path), VDD)
+    scale = 5e-9 / stage.sum()
+    expected = 1e12 * scale * np.concatenate([[0.0], np.cumsum(stage)])
+    assert timing["tap_rise_ps"] == pytest.approx(expected, abs=0.3)
+    assert timing["tap_fall_ps"] == pytest.approx(expected, abs=0.3)
+    assert timing["gate_on_ps"][0] == pytest.approx(170, abs=0.3)
+    assert timing["gate_on_ps"][1] == pytest.approx(230, abs=0.3)
+    assert timing["gate_off_ps"][31] == pytest.approx(172, abs=0.3)
 
 
 def test_stage_spread_reads_rise_and_fall_apart(tmp_path):
@@ -160,6 +180,26 @@ def test_whole_circuit_reads_a_known_tone(tmp_path):
     assert tone["hd2_dbc"] == pytest.approx(-40, abs=0.05)
     assert tone["fundamental_mv"] == pytest.approx(240, abs=0.1)
     assert tone["span_error_pct"] == pytest.approx(0.2, abs=0.01)
+    assert tone["span_drift_pct"] == pytest.approx(0, abs=0.005)
+
+
+def test_span_drift_is_the_fitted_change_over_the_judged_cycles():
+    half = PERIOD / 2
+    cycles = np.arange(16)
+    ramp = half * (1 + 0.0004 * cycles / 15)
+    assert model_bench.fitted_drift_pct(ramp) == pytest.approx(0.04, rel=1e-6)
+    # a cycle-to-cycle ripple of 0.03% moves the fit by about 0.01%, where the two end
+    # cycles alone would read -0.02%
+    ripple = ramp + half * 0.0003 * (-1.0) ** cycles
+    assert model_bench.fitted_drift_pct(ripple) == pytest.approx(0.04, abs=0.015)
+
+
+def test_unsettled_whole_circuit_fails():
+    model_bench.check_settled(0.049)
+    model_bench.check_settled(-0.049)
+    for drift in (0.051, -0.2, float("nan")):
+        with pytest.raises(decks.RunError):
+            model_bench.check_settled(drift)
 
 
 def test_parameter_file_has_every_key(tmp_path):

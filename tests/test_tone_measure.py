@@ -22,9 +22,16 @@ TOTAL = 64
 CLOCK_PHASE = 2e-9
 RAMP = 60e-12
 OUT_EDGE = 120e-12
-NAMES = ["time", "v(tap0)", "v(tap32)", "v(out)", "i(vsupply)"]
+NAMES = ["time", "v(tap0)", "v(tap32)", "v(out)", "v(outn)", "i(vsupply)"]
 FIGURES = ["span_error_pct", "span_ripple_pct", "start_span_pct", "lock_cycles",
-           "fundamental_mv", "hd2_dbc", "hd3_dbc", "idd_ma"]
+           "fundamental_mv", "hd2_dbc", "hd3_dbc", "differential_fundamental_mv",
+           "differential_hd2_dbc", "differential_hd3_dbc", "idd_ma"]
+
+A1 = 0.25
+OUTN_LEVEL = 3.0
+OUTN_GAIN = 0.9
+OUTN_SECOND = 2e-3
+OUTN_THIRD = 5e-3
 
 IDD_BASE = 1.5e-3
 IDD_RIPPLE = 0.3e-3
@@ -64,7 +71,7 @@ def clock(spans, slow=RAMP):
     return stepped(tap0), stepped(tap32, ramp=slow)
 
 
-def tone(a1=0.25, hd2=-40.0, hd3=-35.0, settle=0.0):
+def tone(a1=A1, hd2=-40.0, hd3=-35.0, settle=0.0):
     """Sine with known harmonics, weaker and more distorted before `settle`."""
     a2 = a1 * 10 ** (hd2 / 20)
     a3 = a1 * 10 ** (hd3 / 20)
@@ -75,6 +82,28 @@ def tone(a1=0.25, hd2=-40.0, hd3=-35.0, settle=0.0):
                 + a2 * np.sin(2 * OMEGA * t + 0.7)
                 + np.where(early, 3.0, 1.0) * a3 * np.sin(3 * OMEGA * t - 1.1))
     return out
+
+
+def quadrature(second=OUTN_SECOND, third=OUTN_THIRD):
+    """Second and third harmonics a quarter turn from those of tone()."""
+    def added(t):
+        return second * np.cos(2 * OMEGA * t + 0.7) + third * np.cos(3 * OMEGA * t - 1.1)
+    return added
+
+
+def complement(out, gain=OUTN_GAIN, added=None):
+    """Out mirrored about OUTN_LEVEL at `gain`, plus `added`."""
+    added = added or quadrature()
+
+    def outn(t):
+        return OUTN_LEVEL - gain * sample(out, t) + added(t)
+    return outn
+
+
+def pair_dbc(hd, added, gain=OUTN_GAIN, a1=A1):
+    """Harmonic of out - outn, dBc: out's part scales with 1 + gain, outn's adds in quadrature."""
+    share = (1 + gain) * a1 * 10 ** (hd / 20)
+    return 20 * np.log10(np.hypot(share, added) / ((1 + gain) * a1))
 
 
 def supply(total, sign=-1, settle=0.0):
@@ -119,9 +148,10 @@ def sample(signal, time):
 
 # records
 
-def build(spans, out=None, current=None, total=TOTAL, tail=0.0, slow=RAMP, seed=1):
+def build(spans, out=None, outn=None, current=None, total=TOTAL, tail=0.0, slow=RAMP, seed=1):
     tap0, tap32 = clock(spans, slow)
     out = out or tone()
+    outn = outn or complement(out)
     current, current_points = current or supply(total)
     t_end = total * PERIOD + tail
 
@@ -137,7 +167,7 @@ def build(spans, out=None, current=None, total=TOTAL, tail=0.0, slow=RAMP, seed=
     time = time[np.append(True, np.diff(time) > 1e-15)]
 
     data = np.column_stack([time, sample(tap0, time), sample(tap32, time),
-                            sample(out, time), sample(current, time)])
+                            sample(out, time), sample(outn, time), sample(current, time)])
     return list(NAMES), data
 
 
@@ -203,6 +233,9 @@ def test_nominal_figures(run, nominal):
     assert figures["fundamental_mv"] == pytest.approx(250.0, abs=0.2)
     assert figures["hd2_dbc"] == pytest.approx(-40.0, abs=0.1)
     assert figures["hd3_dbc"] == pytest.approx(-35.0, abs=0.1)
+    assert figures["differential_fundamental_mv"] == pytest.approx(475.0, abs=0.4)
+    assert figures["differential_hd2_dbc"] == pytest.approx(pair_dbc(-40.0, OUTN_SECOND), abs=0.1)
+    assert figures["differential_hd3_dbc"] == pytest.approx(pair_dbc(-35.0, OUTN_THIRD), abs=0.1)
     assert figures["idd_ma"] == pytest.approx(IDD_MEAN_MA, rel=1e-3)
 
 
@@ -223,6 +256,7 @@ def test_period_option_scales_record(run, tmp_path):
     assert figures["span_error_pct"] == pytest.approx(1.2, abs=1e-3)
     assert figures["lock_cycles"] == 9
     assert figures["hd3_dbc"] == pytest.approx(-35.0, abs=0.1)
+    assert figures["differential_hd3_dbc"] == pytest.approx(pair_dbc(-35.0, OUTN_THIRD), abs=0.1)
     assert figures["idd_ma"] == pytest.approx(IDD_MEAN_MA, rel=1e-3)
 
 
@@ -243,6 +277,72 @@ def test_idd_is_delivered_current(run, tmp_path, sign):
     code, figures, stderr = run(path)
     assert code == 0, stderr
     assert figures["idd_ma"] == pytest.approx(-sign * IDD_MEAN_MA, rel=1e-3)
+
+
+# differential pair
+
+@pytest.mark.parametrize("second, third", [(0.0, 0.0), (4e-3, 1e-3), (1e-2, 2e-2)])
+def test_differential_harmonics_from_known_outn(run, tmp_path, second, third):
+    outn = complement(tone(), added=quadrature(second, third))
+    path = record(tmp_path / "tone.dat", steady(HALF), outn=outn)
+    code, figures, stderr = run(path)
+    assert code == 0, stderr
+    assert figures["differential_fundamental_mv"] == pytest.approx(475.0, abs=0.4)
+    assert figures["differential_hd2_dbc"] == pytest.approx(pair_dbc(-40.0, second), abs=0.1)
+    assert figures["differential_hd3_dbc"] == pytest.approx(pair_dbc(-35.0, third), abs=0.1)
+    assert figures["fundamental_mv"] == pytest.approx(250.0, abs=0.2)
+    assert figures["hd2_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["hd3_dbc"] == pytest.approx(-35.0, abs=0.1)
+
+
+@pytest.mark.parametrize("gain", [0.5, 1.0, 1.2])
+def test_differential_fundamental_follows_outn_swing(run, tmp_path, gain):
+    path = record(tmp_path / "tone.dat", steady(HALF), outn=complement(tone(), gain))
+    code, figures, stderr = run(path)
+    assert code == 0, stderr
+    assert figures["differential_fundamental_mv"] == pytest.approx(1e3 * (1 + gain) * A1, abs=0.4)
+    assert figures["differential_hd3_dbc"] == pytest.approx(
+        pair_dbc(-35.0, OUTN_THIRD, gain), abs=0.1)
+
+
+def test_even_harmonic_common_to_both_sides_cancels(run, tmp_path):
+    second = A1 * 10 ** (-40 / 20)
+    common = complement(tone(), 1.0, lambda t: 2 * second * np.sin(2 * OMEGA * t + 0.7))
+    code, figures, stderr = run(record(tmp_path / "tone.dat", steady(HALF), outn=common))
+    assert code == 0, stderr
+    assert figures["hd2_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["differential_fundamental_mv"] == pytest.approx(500.0, abs=0.4)
+    assert figures["differential_hd2_dbc"] < -100
+    assert figures["differential_hd3_dbc"] == pytest.approx(-35.0, abs=0.1)
+
+
+def test_differential_harmonics_judge_the_window(run, tmp_path):
+    # Outn carries five times the third harmonic until just before the window,
+    # so a window in the wrong place shows.
+    settle = (TOTAL - CYCLES) * PERIOD - 1e-9
+    early = quadrature(OUTN_SECOND, 5 * OUTN_THIRD)
+    late = quadrature()
+
+    def added(t):
+        return np.where(t < settle, early(t), late(t))
+
+    path = record(tmp_path / "tone.dat", steady(HALF), outn=complement(tone(), added=added))
+    code, figures, stderr = run(path)
+    assert code == 0, stderr
+    assert figures["differential_hd3_dbc"] == pytest.approx(pair_dbc(-35.0, OUTN_THIRD), abs=0.1)
+
+
+def test_outn_equal_to_out_fails_differential_ratios(run, tmp_path):
+    names, data = build(steady(HALF))
+    data[:, names.index("v(outn)")] = data[:, names.index("v(out)")]
+    code, figures, stderr = run(write(tmp_path / "tone.dat", names, data))
+    assert code != 0
+    assert figures["differential_fundamental_mv"] == 0
+    assert "differential_hd2_dbc" not in figures
+    assert "differential_hd3_dbc" not in figures
+    assert "differential_hd2_dbc" in stderr
+    assert figures["hd3_dbc"] == pytest.approx(-35.0, abs=0.1)
+    assert figures["idd_ma"] == pytest.approx(IDD_MEAN_MA, rel=1e-3)
 
 
 # span sign and edges
@@ -449,7 +549,7 @@ def test_triangle_against_direct_dft(run, tmp_path):
 def test_prefixed_names_any_case(run, tmp_path):
     names, data = build(converging())
     plain = write(tmp_path / "plain.dat", names, data)
-    names = ["TIME", "V(XDUT.TAP0)", "v(xdut.tap32)", "V(Out)", "i(v.xdut.vsupply)"]
+    names = ["TIME", "V(XDUT.TAP0)", "v(xdut.tap32)", "V(Out)", "V(XDUT.OUTN)", "i(v.xdut.vsupply)"]
     prefixed = write(tmp_path / "prefixed.dat", names, data)
     code, figures, stderr = run(prefixed)
     assert code == 0, stderr
@@ -458,30 +558,35 @@ def test_prefixed_names_any_case(run, tmp_path):
 
 def test_similar_names_are_not_taken(run, tmp_path):
     names, data = build(steady(HALF))
-    names += ["v(vout)", "v(xtap0)", "i(vsupply2)"]
-    data = np.column_stack([data, data[:, 1:4]])
+    names += ["v(vout)", "v(xtap0)", "i(vsupply2)", "v(voutn)", "v(outn2)"]
+    data = np.column_stack([data, data[:, 1:4], data[:, [3, 3]]])
     code, figures, stderr = run(write(tmp_path / "tone.dat", names, data))
     assert code == 0, stderr
     assert figures["span_error_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["differential_fundamental_mv"] == pytest.approx(475.0, abs=0.4)
 
 
-def test_ambiguous_column_fails(run, tmp_path):
+@pytest.mark.parametrize("column, key", [(1, "tap0"), (4, "outn")])
+def test_ambiguous_column_fails(run, tmp_path, column, key):
     names, data = build(steady(HALF))
-    names[1] = "v(xa.tap0)"
-    names.append("v(xb.tap0)")
-    data = np.column_stack([data, data[:, 1]])
+    names[column] = f"v(xa.{key})"
+    names.append(f"v(xb.{key})")
+    data = np.column_stack([data, data[:, column]])
     code, figures, stderr = run(write(tmp_path / "tone.dat", names, data))
     assert code != 0
     assert figures == {}
-    assert "tap0" in stderr
+    assert key in stderr
 
 
-def test_missing_column_fails(run, tmp_path):
+@pytest.mark.parametrize("name, key", [("i(vsupply)", "supply"), ("v(outn)", "outn")])
+def test_missing_column_fails(run, tmp_path, name, key):
     names, data = build(steady(HALF))
-    code, figures, stderr = run(write(tmp_path / "tone.dat", names[:4], data[:, :4]))
+    kept = [index for index, column in enumerate(names) if column != name]
+    code, figures, stderr = run(write(tmp_path / "tone.dat", [names[index] for index in kept],
+                                      data[:, kept]))
     assert code != 0
     assert figures == {}
-    assert "supply" in stderr
+    assert key in stderr
 
 
 # garbled input
@@ -507,10 +612,10 @@ def test_duplicate_time_stamps_are_merged(run, small, tmp_path):
 
 
 @pytest.mark.parametrize("text", [
-    " 1.00000000e-09  abc  1.0  1.0  1.0\n",
-    " 1.00000000e-09  nan  1.0  1.0  1.0\n",
-    " 1.00000000e-09  1.0  1.0  1.0\n",
-    " 1.00000000e-07  1.0  1.0  1.0  1.0\n",
+    " 1.00000000e-09  abc  1.0  1.0  1.0  1.0\n",
+    " 1.00000000e-09  nan  1.0  1.0  1.0  1.0\n",
+    " 1.00000000e-09  1.0  1.0  1.0  1.0\n",
+    " 1.00000000e-07  1.0  1.0  1.0  1.0  1.0\n",
 ])
 def test_bad_row_fails(run, small, tmp_path, text):
     names, data = small
@@ -524,9 +629,9 @@ def test_bad_row_fails(run, small, tmp_path, text):
 @pytest.mark.parametrize("content", [
     "",
     "\n\n",
-    "time v(tap0) v(tap32) v(out) i(vsupply)\n",
-    "time v(tap0) v(tap32) v(out) i(vsupply)\n0 0 0 0 0\n",
-    "0 0 0 0 0\n1e-9 0 0 0 0\n2e-9 0 0 0 0\n",
+    "time v(tap0) v(tap32) v(out) v(outn) i(vsupply)\n",
+    "time v(tap0) v(tap32) v(out) v(outn) i(vsupply)\n0 0 0 0 0 0\n",
+    "0 0 0 0 0 0\n1e-9 0 0 0 0 0\n2e-9 0 0 0 0 0\n",
 ])
 def test_empty_or_headless_file_fails(run, tmp_path, content):
     path = tmp_path / "tone.dat"

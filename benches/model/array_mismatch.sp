@@ -46,20 +46,22 @@ ven29 en29 0 {vdd}
 ven30 en30 0 {vdd}
 ven31 en31 0 {vdd}
 xclkrx vdd 0 clk clk0 clkrx
-xarray vdd 0 clk0 vbn vbp iref vcas en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 0 out ref fb tap_array
-xvb vdd 0 vc iref vbn vbp 0 vcdl_bias
-xcb vdd 0 iref vcas icp cell_bias
+xarray vdd 0 clk0 vbn vbp vbias vcas en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 0 out outn ref fb tap_array
+xvb vdd 0 vc iref vbn vbp 0 dump vcdl_bias
+xcb vdd 0 iref vcas icp vbias cell_bias
 vicp icp vdd 0
 vout out 0 {vdd-0.27}
+voutn outn 0 {vdd-0.27}
 cvbn vbn 0 10f
 cvbp vbp 0 10f
 cref ref 0 15f
 cfb fb 0 15f
 
-.save v(vdd) i(vout) v(clk) v(xarray.tap0) v(xarray.tap1) v(xarray.tap2) v(xarray.tap3) v(xarray.tap4) v(xarray.tap5) v(xarray.tap6) v(xarray.tap7) v(xarray.tap8) v(xarray.tap9) v(xarray.tap10) v(xarray.tap11) v(xarray.tap12) v(xarray.tap13) v(xarray.tap14) v(xarray.tap15) v(xarray.tap16) v(xarray.tap17) v(xarray.tap18) v(xarray.tap19) v(xarray.tap20) v(xarray.tap21) v(xarray.tap22) v(xarray.tap23) v(xarray.tap24) v(xarray.tap25) v(xarray.tap26) v(xarray.tap27) v(xarray.tap28) v(xarray.tap29) v(xarray.tap30) v(xarray.tap31) v(xarray.tap32) v(xarray.xs0_on) v(xarray.xs0_onb) v(xarray.xs1_on) v(xarray.xs1_onb) v(xarray.xs2_on) v(xarray.xs2_onb) v(xarray.xs3_on) v(xarray.xs3_onb) v(xarray.xs4_on) v(xarray.xs4_onb) v(xarray.xs5_on) v(xarray.xs5_onb) v(xarray.xs6_on) v(xarray.xs6_onb) v(xarray.xs7_on) v(xarray.xs7_onb) v(xarray.xs8_on) v(xarray.xs8_onb) v(xarray.xs9_on) v(xarray.xs9_onb) v(xarray.xs10_on) v(xarray.xs10_onb) v(xarray.xs11_on) v(xarray.xs11_onb) v(xarray.xs12_on) v(xarray.xs12_onb) v(xarray.xs13_on) v(xarray.xs13_onb) v(xarray.xs14_on) v(xarray.xs14_onb) v(xarray.xs15_on) v(xarray.xs15_onb) v(xarray.xs16_on) v(xarray.xs16_onb) v(xarray.xs17_on) v(xarray.xs17_onb) v(xarray.xs18_on) v(xarray.xs18_onb) v(xarray.xs19_on) v(xarray.xs19_onb) v(xarray.xs20_on) v(xarray.xs20_onb) v(xarray.xs21_on) v(xarray.xs21_onb) v(xarray.xs22_on) v(xarray.xs22_onb) v(xarray.xs23_on) v(xarray.xs23_onb) v(xarray.xs24_on) v(xarray.xs24_onb) v(xarray.xs25_on) v(xarray.xs25_onb) v(xarray.xs26_on) v(xarray.xs26_onb) v(xarray.xs27_on) v(xarray.xs27_onb) v(xarray.xs28_on) v(xarray.xs28_onb) v(xarray.xs29_on) v(xarray.xs29_onb) v(xarray.xs30_on) v(xarray.xs30_onb) v(xarray.xs31_on) v(xarray.xs31_onb)
 .tran 20p 30.4n 0 20p
+.save v(vdd) i(vout) v(clk) v(xarray.tap0) v(xarray.tap1) v(xarray.tap2) v(xarray.tap3) v(xarray.tap4) v(xarray.tap5) v(xarray.tap6) v(xarray.tap7) v(xarray.tap8) v(xarray.tap9) v(xarray.tap10) v(xarray.tap11) v(xarray.tap12) v(xarray.tap13) v(xarray.tap14) v(xarray.tap15) v(xarray.tap16) v(xarray.tap17) v(xarray.tap18) v(xarray.tap19) v(xarray.tap20) v(xarray.tap21) v(xarray.tap22) v(xarray.tap23) v(xarray.tap24) v(xarray.tap25) v(xarray.tap26) v(xarray.tap27) v(xarray.tap28) v(xarray.tap29) v(xarray.tap30) v(xarray.tap31) v(xarray.tap32) v(xarray.xs0_on) v(xarray.xs0_onb) v(xarray.xs1_on) v(xarray.xs1_onb) v(xarray.xs2_on) v(xarray.xs2_onb) v(xarray.xs3_on) v(xarray.xs3_onb) v(xarray.xs4_on) v(xarray.xs4_onb) v(xarray.xs5_on) v(xarray.xs5_onb) v(xarray.xs6_on) v(xarray.xs6_onb) v(xarray.xs7_on) v(xarray.xs7_onb) v(xarray.xs8_on) v(xarray.xs8_onb) v(xarray.xs9_on) v(xarray.xs9_onb) v(xarray.xs10_on) v(xarray.xs10_onb) v(xarray.xs11_on) v(xarray.xs11_onb) v(xarray.xs12_on) v(xarray.xs12_onb) v(xarray.xs13_on) v(xarray.xs13_onb) v(xarray.xs14_on) v(xarray.xs14_onb) v(xarray.xs15_on) v(xarray.xs15_onb) v(xarray.xs16_on) v(xarray.xs16_onb) v(xarray.xs17_on) v(xarray.xs17_onb) v(xarray.xs18_on) v(xarray.xs18_onb) v(xarray.xs19_on) v(xarray.xs19_onb) v(xarray.xs20_on) v(xarray.xs20_onb) v(xarray.xs21_on) v(xarray.xs21_onb) v(xarray.xs22_on) v(xarray.xs22_onb) v(xarray.xs23_on) v(xarray.xs23_onb) v(xarray.xs24_on) v(xarray.xs24_onb) v(xarray.xs25_on) v(xarray.xs25_onb) v(xarray.xs26_on) v(xarray.xs26_onb) v(xarray.xs27_on) v(xarray.xs27_onb) v(xarray.xs28_on) v(xarray.xs28_onb) v(xarray.xs29_on) v(xarray.xs29_onb) v(xarray.xs30_on) v(xarray.xs30_onb) v(xarray.xs31_on) v(xarray.xs31_onb)
 .control
 set num_threads=1
+
 * One secant step of vc towards a span of 5 ns in the third cycle is enough, because the
 * spread is read relative to the mean stage delay.
 set va = 1.0
@@ -95,8 +97,13 @@ set vc_trim = "$&next"
 alterparam vcx = $vc_trim
 reset
 tran 20p 40.4n 0 20p
+let t0 = 0
+let t32 = 1
+meas tran t0 when v(xarray.tap0)=$threshold rise=3
+meas tran t32 when v(xarray.tap32)=$threshold rise=1 from=$&t0
 let vc_trim_v = $vc_trim
-print vc_trim_v
+let trim_span_error_pct = 100*(t32 - t0 - 5e-9)/5e-9
+print vc_trim_v trim_span_error_pct
 set wr_singlescale
 set wr_vecnames
 wrdata array_mismatch.dat v(clk) v(xarray.tap0) v(xarray.tap1) v(xarray.tap2) v(xarray.tap3) v(xarray.tap4) v(xarray.tap5) v(xarray.tap6) v(xarray.tap7) v(xarray.tap8) v(xarray.tap9) v(xarray.tap10) v(xarray.tap11) v(xarray.tap12) v(xarray.tap13) v(xarray.tap14) v(xarray.tap15) v(xarray.tap16) v(xarray.tap17) v(xarray.tap18) v(xarray.tap19) v(xarray.tap20) v(xarray.tap21) v(xarray.tap22) v(xarray.tap23) v(xarray.tap24) v(xarray.tap25) v(xarray.tap26) v(xarray.tap27) v(xarray.tap28) v(xarray.tap29) v(xarray.tap30) v(xarray.tap31) v(xarray.tap32) v(xarray.xs0_on) v(xarray.xs0_onb) v(xarray.xs1_on) v(xarray.xs1_onb) v(xarray.xs2_on) v(xarray.xs2_onb) v(xarray.xs3_on) v(xarray.xs3_onb) v(xarray.xs4_on) v(xarray.xs4_onb) v(xarray.xs5_on) v(xarray.xs5_onb) v(xarray.xs6_on) v(xarray.xs6_onb) v(xarray.xs7_on) v(xarray.xs7_onb) v(xarray.xs8_on) v(xarray.xs8_onb) v(xarray.xs9_on) v(xarray.xs9_onb) v(xarray.xs10_on) v(xarray.xs10_onb) v(xarray.xs11_on) v(xarray.xs11_onb) v(xarray.xs12_on) v(xarray.xs12_onb) v(xarray.xs13_on) v(xarray.xs13_onb) v(xarray.xs14_on) v(xarray.xs14_onb) v(xarray.xs15_on) v(xarray.xs15_onb) v(xarray.xs16_on) v(xarray.xs16_onb) v(xarray.xs17_on) v(xarray.xs17_onb) v(xarray.xs18_on) v(xarray.xs18_onb) v(xarray.xs19_on) v(xarray.xs19_onb) v(xarray.xs20_on) v(xarray.xs20_onb) v(xarray.xs21_on) v(xarray.xs21_onb) v(xarray.xs22_on) v(xarray.xs22_onb) v(xarray.xs23_on) v(xarray.xs23_onb) v(xarray.xs24_on) v(xarray.xs24_onb) v(xarray.xs25_on) v(xarray.xs25_onb) v(xarray.xs26_on) v(xarray.xs26_onb) v(xarray.xs27_on) v(xarray.xs27_onb) v(xarray.xs28_on) v(xarray.xs28_onb) v(xarray.xs29_on) v(xarray.xs29_onb) v(xarray.xs30_on) v(xarray.xs30_onb) v(xarray.xs31_on) v(xarray.xs31_onb)

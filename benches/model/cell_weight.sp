@@ -6,11 +6,13 @@ Maksin model input, unit cell current and output conductance over the range of o
 vsupply vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
 iref refsupply iref 20u
-xcb vdd 0 iref vcas icp cell_bias
+xcb vdd 0 iref vcas icp vbias cell_bias
 vicp icp vdd 0
 
 * one cell steered to out, on the bias that the array's cells share
-xcell vdd 0 vdd vdd 0 iref vcas out current_cell
+xcell 0 vdd vdd 0 vbias vcas out vdd current_cell
+xrefl vdd 0 vbias cell_reference
+xrefr vdd 0 vbias cell_reference
 vout out 0 {vdd-0.27}
 
 .control

@@ -9,9 +9,9 @@ iref refsupply iref 20u
 vclk clk 0 0
 vvc vc 0 0.9
 xclkrx vdd 0 clk clk0 clkrx
-xarray vdd 0 clk0 vbn vbp iref vcas 0 0 0 0 0 vdd 0 vdd vdd 0 vdd vdd vdd 0 vdd vdd vdd vdd vdd 0 vdd vdd vdd 0 vdd vdd 0 vdd 0 0 0 0 0 out ref fb tap_array
-xvb vdd 0 vc iref vbn vbp 0 vcdl_bias
-xcb vdd 0 iref vcas icp cell_bias
+xarray vdd 0 clk0 vbn vbp vbias vcas 0 0 0 0 0 vdd 0 vdd vdd 0 vdd vdd vdd 0 vdd vdd vdd vdd vdd 0 vdd vdd vdd 0 vdd vdd 0 vdd 0 0 0 0 0 out outn ref fb tap_array
+xvb vdd 0 vc iref vbn vbp 0 dump vcdl_bias
+xcb vdd 0 iref vcas icp vbias cell_bias
 vicp icp vdd 0
 cref ref 0 15f
 cfb fb 0 15f
@@ -21,6 +21,11 @@ xload vdd 0 out sum_load
 cwire out 0 50f
 cload out 0 1p
 iprobe 0 out dc 0 ac 1
+
+* outn as in the top level
+xloadn vdd 0 outn sum_load
+cwiren outn 0 50f
+cloadn outn 0 1p
 
 .control
 set num_threads=1

@@ -48,20 +48,25 @@ ren29 en29 0 1k
 ren30 en30 0 1k
 ren31 en31 0 1k
 
-xdut vdd 0 clk iref rst tri en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 out maksin
+xdut vdd 0 clk iref rst tri en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 out outn maksin
 
-* receiver input
+* receiver inputs
 cload out 0 1p
+cloadn outn 0 1p
 
 * The run starts with vc near lock and the detector armed and idle, in place of a reset,
-* because reset would pull vc to vdd. The up flip-flop's clock (refb) is high at the start,
+* because reset would pull vc to vdd. The up flip-flop's clock (refd) is high at the start,
 * where its latch has two states, so its inner nodes are set too or it may start set.
 .ic v(xdut.vc)={vc_start} v(xdut.xpfd.arm)={vdd} v(xdut.xpfd.xarm.qb)=0
 .ic v(xdut.up)=0 v(xdut.xpfd.xup.qb)={vdd} v(xdut.xpfd.xup.n1)=0 v(xdut.xpfd.xup.n2)={vdd}
 + v(xdut.xpfd.xup.n3)=0 v(xdut.xpfd.xup.n4)={vdd}
 .ic v(xdut.dn)=0 v(xdut.xpfd.xdn.qb)={vdd}
 
-.save v(xdut.xarray.tap0) v(xdut.xarray.tap32) v(out) i(vsupply) v(xdut.vc)
+* A guess for the outputs, without which the operating point starts from a singular matrix
+* at outn and falls back on gmin stepping.
+.nodeset v(out)={vdd-0.27} v(outn)={vdd-0.27}
+
+.save v(xdut.xarray.tap0) v(xdut.xarray.tap32) v(out) v(xdut.vc)
 * same maximum step as the tone bench
 .tran 25p {cycles*10n} 0 25p
 .control
@@ -69,6 +74,6 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata tone_near_lock.dat v(xdut.xarray.tap0) v(xdut.xarray.tap32) v(out) i(vsupply) v(xdut.vc)
+wrdata tone_near_lock.dat v(xdut.xarray.tap0) v(xdut.xarray.tap32) v(out) v(xdut.vc)
 .endc
 .end

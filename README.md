@@ -15,12 +15,12 @@ and goes through the kit's stock OpenROAD flow. `doc/datasheet.md` is the datash
 
 ```
  clk --[clkrx]--clk0--[dummy]--[slice 0]--tap0--[slice 1]-- ... --[slice 31]--[slice 32]--tap32--[dummy]
-                                   |  stage, tap gate, unit cell, tap buffer  |      |
-             tap0 --[tap_buffer]--ref                              +---> out <--[sum_load]-- vdd
-            tap32 --[tap_buffer]--fb                                      |
-                                   |                                    1 pF (receiver)
-                    ref, fb --[pfd]-- up, dn --[charge_pump + 1 pF MIM]-- vc --[vcdl_bias]-- vbn, vbp
- iref (20 uA) --[cell_bias]-- vbias, vcas to every unit cell, icp to the pump, floor current to vcdl_bias
+                          | stage, tap gate (own inverters, nand, shaper), unit cell, tap buffer |
+   tap0 --[tap_buffer]--[ref_driver]--ref                  +---> out  <--[sum_load]-- vdd, 1 pF
+  tap32 --[tap_buffer]--fb                                 +---> outn <--[sum_load]-- vdd, 1 pF
+                    ref, fb --[pfd]-- up, dn --[charge_pump + 1 pF MIM]-- vc --[vcdl_bias]-- vbn, vbp, dump
+ iref (20 uA) --[cell_bias]-- icp to the pump, floor current to vcdl_bias, vcas,
+                              80 uA into the cells' two reference diodes at the array's ends -- vbias
 ```
 
 ## Results
@@ -152,6 +152,7 @@ higher than the 6-core one's.
 | en[31:0] | in | static tap mask, 0x0B77DDA0 for the sine |
 | tri | in | static, high selects every tap (triangle) |
 | out | out | tone, about 270 mV below vdd on average, into the 1 pF receiver input |
+| outn | out | complement of out: each cell's current when not steered to out, through its own sum_load, into 1 pF |
 
 ## Files
 

@@ -35,6 +35,7 @@ taken at unless it says otherwise.
 | en[31:0] | in | tap mask, one bit a unit cell, from the controller |
 | tri | in | high selects every cell (triangle), from the controller |
 | out | out | the tone, about 270 mV below vdd on average, into the 1 pF receiver input |
+| outn | out | the complement: every unit current not steered to out, through its own load into 1 pF; out - outn has twice the swing |
 
 ## Controller
 

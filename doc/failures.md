@@ -212,3 +212,51 @@ Fix: the `.ic` lines also set the up flip-flop's inner nodes to the cleared stat
 then reads -0.084% at ss_cold (sign-off run, model bench), and it runs 20 cycles, because
 the first edge of a line that starts from rest runs about 1% fast and the loop's answer to it
 takes up to 12 cycles to die out.
+
+## Current pulses of the steering pair judged at a threshold
+The first single-cell runs with the new tap gate read the even pulse 10 ps long and the odd one
+40 ps short at tt, measured where the out current crossed half its value. The gate edges couple
+through the steering switches' overlap into the out current, by about as much as the cell's own
+40 uA during an edge, so the threshold crossing moved with the drive and not with the charge.
+Fix: the cell_timing bench takes each pulse's width as its charge over the full current, which is
+what the load integrates. The pair of figures then differ only by the gate's crossing asymmetry.
+
+## Even pulses long with the first nand sizing
+With the tap's inverter, a nand of 0.8 um pmos and 0.6 um series nmos and the crossing shaper,
+the even pulse read 24 ps long and the odd one 24 ps short at tt (cell bench, schematic). The
+steering pair crossed later after a falling tap than after a rising one.
+Fix: the nand's devices were sized against each other in a sweep at tt, ss, ff, sf and fs. With
+the second tap inverter added (next entry) the nmos went to 0.5 um, and the pulses read -1.3 and
++1.2 ps at tt.
+
+## Tap times still moved with the mask
+With one inverter between the tap and the nand, every tap selected made the line 0.05% faster
+than the sine mask, 2.4 ps at tap 32 (array bench, schematic, tt). A selected nand switches and
+doubles the Miller charge on the inverter's output, which reached the tap through that
+inverter's own overlap. The step per tap was 0.15 to 0.3 ps, and only taps that the sine mask
+leaves out changed.
+Fix: a second inverter between the tap's inverter and the nand. The largest change fell to
+0.018 ps.
+
+## Detector offset with a third stage on the ref side
+With the ref driver added, ref passed tap 0's fall through one more stage than fb passed tap
+32's rise, and the detector bench read +1.35% of T/2 at tt (+0.7% from that stage, the rest
+from the pump and detector). Read at vdd/2 it also still moved with process skew, from -19 ps at
+fs to +84 ps at sf in the buffers alone: a falling and a rising tap reach vdd/2 at opposite
+offsets from the inverter threshold where the cells switch.
+Fix: the bench times each tap where its own gate's inverter switches, and fb takes two more
+inverters in the pfd (a light pmos rise, then a fast nmos fall). Two plain inverters gave -0.53%
+on ss_cold and +0.29% at sf. The bench now reads -0.29% to +0.20% at the five corners and +0.35%
+at sf, -0.04% at fs.
+
+## Dump node off vc away from lock
+The dump replica copies the converter and its floor device, fed by a pmos mirror of the
+starving diode, so it sits at vc only where the mirror's drain stands at vbp. Over vc at lock
+plus and minus 0.1 V the loop bench read dump - vc from +5 mV to -15.6 mV at tt (extracted
+array, vc at lock 0.766 V), against the row's 10 mV. A small deck of the bias and the idle pump
+gave the same with the pump removed, and 4.5 mV with an ideal current copy in place of the
+mirror, so the mirror's channel-length modulation is the cause: its drain follows vc while the
+diode's follows vbp, which falls as vc rises. A mirror device of 6/0.5 um in place of 3/0.25 um
+was off by 160 mV and more, from the length mismatch. A cascode that holds the mirror's drain
+at vbp needs a second diode in the starving path, which takes the converter's headroom.
+Fix: none yet; the row stays on the pending list with these three attempts.
