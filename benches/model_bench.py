@@ -10,11 +10,12 @@ import model_decks as decks
 from tone_measure import cycle_spans, dbc, harmonics, read_record, rising_edges, settled_spans
 
 # The loop deck starts at the array's trim and reads the mean of its last three cycles. The
-# whole circuit starts at the loop deck's lock, but its line still starts from rest: the first
-# span read 2.6% short at tt and the fourth within 0.02% of the settled one. Four cycles
-# therefore precede the 16 judged ones, over which the span may drift by at most 0.05% of T/2.
-LOOP_CYCLES = 12
-START_CYCLES = 4
+# whole circuit starts at the loop deck's lock, but its line still starts from rest, and the
+# loop's answer to that takes up to 12 cycles to die out: with four start cycles the span
+# still drifted 0.41% of T/2 over the judged ones on ff_hot. Twelve cycles therefore precede
+# the 16 judged ones, over which the span may drift by at most 0.05% of T/2.
+LOOP_CYCLES = 20
+START_CYCLES = 12
 JUDGED = 16
 DRIFT_LIMIT_PCT = 0.05
 

@@ -260,3 +260,11 @@ diode's follows vbp, which falls as vc rises. A mirror device of 6/0.5 um in pla
 was off by 160 mV and more, from the length mismatch. A cascode that holds the mirror's drain
 at vbp needs a second diode in the starving path, which takes the converter's headroom.
 Fix: none yet; the row stays on the pending list with these three attempts.
+
+## HD3 at tt short of -56 dBc
+The whole circuit with the redrawn array read HD3 of -54.3 dBc at tt (tone bench, one signoff
+sim run), against an aim of -56 dBc, with the span locked 0.57% long. The array alone, trimmed
+to a span within 0.02%, read -58.3 dBc, so most of the gap is the span error, not the line's
+shape. The detector bench reads +0.13% at tt, so about 0.4% of the span error comes from what
+that bench leaves out (the receiver's duty and the top level's wire loads).
+Fix: none yet. One attempt is recorded here; the two more that the aim asks for are open.
