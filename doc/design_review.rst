@@ -89,8 +89,9 @@ the figures quoted come from the schematic in the sign-off run of this release.
      - vcdl_bias had no reference, so its floor current followed vdd, the resistors and the
        thresholds, and a floor of 145% on ff_cold could become 310% on ss_cold.
      - serious
-     - The floor current is 10 uA mirrored from the 20 uA reference through ``vbias``. The loop
-       bench reads 174% to 220% over the five corners.
+     - The floor current is mirrored from the 20 uA reference, since release 0.4 from the
+       loop's own branch at ``iref`` (row 27). The loop bench reads 174% to 220% over the five
+       corners.
      - row loop_floor_span at every corner; the clock-stop run at tt (the slow corners are listed
        in ``signoff/pending``)
    * - 13
@@ -261,3 +262,99 @@ on the extracted array unless the row says schematic.
        the logic bench's own table of masks catches. The package's tests check the step times
        t(n), which a wrong sign in y(n) reverses.
      - fault tap_index_off_by_one, row logic_bench; the package tests in ``make rtl-test``
+
+Review of release 0.3
+---------------------
+
+Release 0.3 met every row, and its review found where the margin went. Release 0.4 repairs
+each finding at its cause. Figures are from ``signoff sim`` runs of the bench named at tt, on
+the extracted array unless the row says schematic; the README gives the sign-off run's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 25
+     - A selected tap gate switched and added Miller charge to its tap, so with the sine mask
+       stages 8 to 24 ran 2 to 5 ps slower and the line was 1.6% slower with every gate
+       selected than with none. The drawn array read HD3 of -50.5 dBc at tt.
+     - serious
+     - Each tap drives only the first of two small inverters of its own gate, and a nand of the
+       second with ``sel`` feeds the shaper, the same in every slice. With one inverter the
+       Miller charge still reached the tap through its overlap (2.4 ps at tap 32, schematic);
+       with two the largest change between the sine mask and every tap selected is 0.52 ps,
+       the largest tap error against T/64 is 3.2 ps and the array alone reads HD3 of
+       -58.3 dBc (array bench).
+     - row tap_change at every corner (array bench); the stage, loop, detector, array, model
+       and yield decks apply the sine mask
+   * - 26
+     - Even cells conducted about 60 ps longer than T/2 and odd cells about 35 ps shorter, and
+       HD2 was stuck near -42 dBc.
+     - serious
+     - A crossing shaper drives the steering pair: two inverters give one gate and a pass gate
+       and one inverter the other, so ``on`` and ``onb`` cross alike both ways. The nand's
+       nmos was sized for equal crossings after a rising and a falling tap. Single cells read
+       -1.3 ps (even) and +1.2 ps (odd) at tt (cell_timing bench, schematic), and the whole
+       circuit HD2 of -63.8 dBc at tt.
+     - rows pulse_even and pulse_odd at tt (cell_timing bench); rows hd2 at every corner
+   * - 27
+     - One ``vbias`` node, loaded by about 5 pF of source gates and fed by 20 uA, set the
+       cells, the pump and the floor current. The supply current stepped up about 100 ns
+       after power-up, and a change of setting moved the locked span by up to 29%.
+     - serious
+     - The reference sets only the pump, the floor and the cascode. The cells' ``vbias`` is set
+       by two reference diodes in the array, one at each end, fed with 80 uA through a pmos
+       mirror, and settles within 1% in 41 ns at tt and 46 ns at worst. Deselecting 31 of 32
+       cells moves the pump's bias by 0.02% at tt and 0.13% at worst; the pump fed from
+       ``vbias`` instead moves it by 238% (schematic).
+     - rows bias_settle and loop_bias_kick at every corner (cell_timing bench); fault
+       pump_on_cell_bias; the controller run outside CI in ``doc/runs.md``
+   * - 28
+     - The pump's dump node was a fixed 8 uA replica and sat 86 mV below vc at lock on ss_cold.
+     - moderate
+     - The dump node is a copy of the converter and its floor device, fed by a pmos mirror of
+       the starving diode. It follows vc where the mirror's drain stands near vbp: within
+       0.6 mV at vc = 0.70 V at tt, but 15.6 mV off at lock plus 0.1 V and 68.5 mV on ss_cold,
+       from the mirror's channel-length modulation (an ideal copy gives 4.5 mV). Unmet, with
+       three attempts (``doc/failures.md``).
+     - row dump_tracking at every corner (loop bench), on the pending list
+   * - 29
+     - The detector compared tap 0's fall with tap 32's rise, and each buffer's loaded stage
+       passed opposite edges, so the offset read +1.61% of T/2 at sf and -0.79% at fs.
+     - serious
+     - A ref driver after slice 0's buffer makes both wires rise, and fb takes two more
+       inverters in the pfd, a light pmos rise and a fast nmos fall, to match the ref side's
+       extra stage. The bench times each tap where its own gate's inverter switches, because a
+       falling and a rising tap reach vdd/2 at opposite offsets from that threshold at process
+       skew. The detector bench reads -0.29% to +0.20% over the five corners and +0.35% at sf,
+       -0.04% at fs (1.8 V, 27 C, outside CI).
+     - row detector_offset, now within 0.5%, at every corner; ``make skew``
+   * - 30
+     - The array's rails were fed at one end and extraction was capacitance only.
+     - moderate
+     - Every rail of the array has a port at both ends, and the cells' reference diodes sit
+       beside the unit sources at both ends. With resistance extracted too the unit currents
+       spread by 0.59% (sigma) and 1.98% (range) along the array at tt, against none with
+       capacitance only (``make array-rc``).
+     - the R and C run in ``doc/runs.md``
+   * - 3.1
+     - The CI budget did not close: 208 core-minutes in release 0.3, 108 minutes on 2 cores,
+       while release 0.4 adds devices to every run that holds the array.
+     - serious
+     - The tone step stays at 25 ps. The model bench's whole circuit starts at its loop deck's
+       lock and fails unless its span drifts at most 0.05% of T/2 over the judged cycles; four
+       start cycles drifted 0.41% on ff_hot, so it keeps twelve. The new rows ride on short
+       benches (cell_timing) and the new fault reruns that bench alone. The README's ledger
+       gives the measured cost.
+     - the ledger and the 2-core run in the README
+   * - 3.2
+     - A unity-gain follower cannot hold the dump node within 10 mV of vc from 0.35 V to
+       vdd - 0.35 V on ss_cold.
+     - serious
+     - No amplifier; the dump replica mirrors the converter's own current (row 28).
+     - row dump_tracking

@@ -6,12 +6,15 @@ synthesis. A line of 32 current-starved inverters is locked by a delay-locked lo
 clock period, so its taps are 156.25 ps apart. Each selected tap steers a 40 uA unit current into
 a poly load, and with the taps chosen at t(n) = asin(y(n)/A)/(2 pi f) the load voltage follows
 a 17-step staircase sine. The 1 pF receiver input and the 800 ohm load smooth the steps. Selecting
-every tap gives a triangle. The delay line, its tap gates, unit cells and tap buffers are drawn
-as one matched array, checked in Magic and netgen and simulated from its extraction inside the
-whole circuit at every corner. This release (0.3) adds a real-number SystemVerilog model, fed by
-block runs at each corner and compared with the transistors, the mismatch yield from 1000 model
-draws, and the controller `maksin_ctrl`, which computes the tap mask for each amplitude setting
-and goes through the kit's stock OpenROAD flow. `doc/datasheet.md` is the datasheet.
+every tap gives a triangle. Each cell steers its current to `out` or to a second output
+`outn`, so out - outn is a differential tone of twice the swing. The delay line, its tap gates,
+unit cells and tap buffers are drawn as one matched array, checked in Magic and netgen and
+simulated from its extraction inside the whole circuit at every corner. A real-number
+SystemVerilog model, fed by block runs at each corner and compared with the transistors, gives
+the mismatch yield from 1000 model draws, and the controller `maksin_ctrl` computes the tap mask
+for each amplitude setting and goes through the kit's stock OpenROAD flow. Release 0.4 repairs
+the line's load, the steering pair, the bias, the pump's dump node and the detector at their
+causes (design review, "Review of release 0.3") and adds `outn`. `doc/datasheet.md` is the datasheet.
 
 ```
  clk --[clkrx]--clk0--[dummy]--[slice 0]--tap0--[slice 1]-- ... --[slice 31]--[slice 32]--tap32--[dummy]
