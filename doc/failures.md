@@ -236,7 +236,10 @@ doubles the Miller charge on the inverter's output, which reached the tap throug
 inverter's own overlap. The step per tap was 0.15 to 0.3 ps, and only taps that the sine mask
 leaves out changed.
 Fix: a second inverter between the tap's inverter and the nand. The largest change fell to
-0.018 ps.
+0.018 ps on the schematic and 0.52 ps on the extracted array at tt. The sign-off run's array
+bench still read 4.07 ps on ff_hot and 1.07 ps on ss_cold, against the 1 ps row: on ff_hot the
+steps fall at single taps, about 0.1 to 0.4 ps each, so the selected gates still reach the line
+through two inverters there. The row is on the pending list; a third attempt is open.
 
 ## Detector offset with a third stage on the ref side
 With the ref driver added, ref passed tap 0's fall through one more stage than fb passed tap

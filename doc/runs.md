@@ -30,6 +30,64 @@ the circuit, not to the step alone. Wall times are from a shared machine with 4 
 cores. A 50 ps step read the span about 0.8% shorter than 25 ps, which is why the first
 release's CI figure sat near the limit.
 
+## Detector at process skew
+
+`make skew` runs the detector bench at sf and fs, 1.8 V and 27 C, where nmos and pmos move
+apart (`signoff sim benches/outside_ci.toml detector --corner sf,fs`, release 0.4 circuit). The
+bench times each tap where its own gate's inverter switches. In release 0.3 the same bench,
+reading the taps at vdd/2, gave +1.61% at sf and -0.79% at fs.
+
+| Figure | sf | fs | Row |
+|---|---|---|---|
+| span offset (% of T/2) | +0.35 | -0.04 | within 0.5 |
+| buffers (ps, ref side later) | 34.4 | 21.1 | none |
+| detector (ps) | -42.0 | -40.2 | none |
+| pump (ps) | 25.1 | 17.2 | none |
+| vc at lock (V) | 0.711 | 0.746 | none |
+
+## Setting steps with the split bias (release 0.4)
+
+`make controller-tone` on the release 0.4 circuit (extracted array, tt), the same run as the
+table below with the pump and floor on their own branch of the reference and the cells' bias on
+its own. The third-cycle figure is the largest span error from the third cycle after each step
+to the end of the step. Release 0.3 moved the span by +2.5% to +7% for about six cycles at
+each step, +29% for triangle and -34% for off.
+
+| Step | Span, last 4 cycles | Span, worst from the third cycle | Fundamental (mV) | HD3 (dBc) |
+|---|---|---|---|---|
+| N 17, while locking | +0.72% | | 232.4 | -53.2 |
+| N 9 | +0.73% | +0.74% | 124.2 | -50.4 |
+| N 10 | +0.67% | +0.68% | 134.9 | -52.5 |
+| N 11 | +0.74% | +0.74% | 131.1 | -46.6 |
+| N 12 | +0.74% | +0.75% | 158.7 | -52.4 |
+| N 13 | +0.73% | +0.76% | 176.6 | -51.3 |
+| N 14 | +0.79% | +0.86% | 170.8 | -58.8 |
+| N 15 | +0.66% | +0.69% | 201.6 | -57.9 |
+| N 16 | +0.65% | +0.67% | 196.9 | -57.3 |
+| N 17 | +0.73% | +0.73% | 232.7 | -53.2 |
+| N 18 | +0.66% | +0.68% | 231.6 | -65.9 |
+| N 19 | +0.66% | +0.69% | 249.8 | -59.1 |
+| triangle | +0.18% | -1.28% | 341.1 | -24.9 |
+| off | +0.39% | -2.26% | 0.0 | |
+
+Every step of N keeps the span within 1% of T/2 from its third cycle, at the loop's own offset
+of about +0.7%. Triangle and off still move it by 1.5% and 2.7% at the third cycle, over the
+1% aimed at; the supply current changes most there (2.05 mA in triangle, 0.59 mA off, against
+1.37 mA at N = 17), and the cause is not yet found.
+
+## Array with resistance extracted
+
+`make array-rc` runs the array bench and a bench of the unit currents (one cell selected at a
+time, the line at rest) on the array extracted with capacitance only and then with resistance
+as well, at tt (release 0.4 layout, rails with ports at both ends).
+
+| Figure | Capacitance only | Resistance and capacitance |
+|---|---|---|
+| mean unit current | 39.86 uA | 39.93 uA |
+| unit current spread, sigma | 0.00% | 0.59% |
+| unit current range | 0.00% | 1.98% |
+| array HD3, HD2 | -58.3 dBc, -63.5 dBc | the transient did not finish in this release's session |
+
 ## Crossings of the ranges
 
 `make crossings` runs the stage, loop, cell, charge-pump and detector benches, without
@@ -195,7 +253,7 @@ amplitude setting keeps HD3 at or below -42 dBc and HD5 below -40 dBc at every c
 fundamental stays within the amplitude row's 180 mV to 320 mV at every corner for N = 15 and for
 N = 17 to 19; the row itself is judged at N = 17.
 
-## Whole circuit driven by the controller
+## Whole circuit driven by the controller (release 0.3)
 
 `make controller-tone` runs the whole circuit at tt with `maksin_ctrl` driving en[31:0] and tri
 through ngspice's d_cosim (Icarus, bridges with 100 ps delays), on the extracted array with the
