@@ -11,11 +11,11 @@ from tone_measure import cycle_spans, dbc, harmonics, read_record, rising_edges,
 
 # The loop deck starts at the array's trim and reads the mean of its last three cycles. The
 # whole circuit starts at the loop deck's lock, but its line still starts from rest, and the
-# loop's answer to that takes up to 12 cycles to die out: with four start cycles the span
-# still drifted 0.41% of T/2 over the judged ones on ff_hot. Twelve cycles therefore precede
-# the 16 judged ones, over which the span may drift by at most 0.05% of T/2.
+# loop's answer to that dies out slowly on ff_hot: there the span still drifted 0.41% of T/2
+# over the judged cycles after four start cycles, and 0.11% after twelve. Twenty cycles
+# therefore precede the 16 judged ones, over which the span may drift by at most 0.05% of T/2.
 LOOP_CYCLES = 20
-START_CYCLES = 12
+START_CYCLES = 20
 JUDGED = 16
 DRIFT_LIMIT_PCT = 0.05
 

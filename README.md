@@ -28,36 +28,40 @@ causes (design review, "Review of release 0.3") and adds `outn`. `doc/datasheet.
 
 ## Results
 
-Every figure below comes from the sign-off run of this release, the 6-core clean-clone run of
-commit 5e5b69d in the CI table below (`signoff run` on
-`signoff/tap_array.toml` and `signoff/maksin.toml`, as `.ci/run` calls it) in ngspice 45. In
-the whole-circuit benches the array (delay line, tap gates, unit cells and tap buffers) is the
-netlist extracted from its layout, with capacitance only, and the other blocks (clock receiver,
-detector, charge pump, bias blocks and load) are their schematics with estimated wire loads;
-signoff's own lines call such a run "on the schematic", because not every block is drawn.
-Typical is tt, 1.8 V, 27 C. The corners are ss at 1.62 V and ff at 1.98 V, each at -40 C and
-125 C with the passives at the matching extreme. Worst figure over the five corners unless the
-row is at typical only.
+Every figure below comes from one clean-clone run of `.ci/run` on commit d2e4277 on cores 0 to 5
+of this machine (`signoff run` on `signoff/tap_array.toml` and `signoff/maksin.toml`), in
+ngspice 45. In the whole-circuit benches the array (delay line, tap gates, unit cells and tap
+buffers) is the netlist extracted from its layout, with capacitance only, and the other blocks
+(clock receiver, detector, charge pump, bias blocks and loads) are their schematics with
+estimated wire loads; signoff's own lines call such a run "on the schematic", because not every
+block is drawn. Typical is tt, 1.8 V, 27 C. The corners are ss at 1.62 V and ff at 1.98 V, each
+at -40 C and 125 C with the passives at the matching extreme. Worst figure over the five corners
+unless the row is at typical only.
+
+That run ended SIGNOFF OPEN on the array's configuration (tap_change on the pending list) and
+SIGNOFF ERROR on the top level's, because the model bench's whole circuit on ff_hot had not
+settled (span drift 0.11% of T/2 against 0.05%) and the model row missed on ss_hot. Neither is
+signed off: only SIGNOFF PASS is. `signoff/pending` lists what is not met, with its figure.
 
 | Row | Limit | Value | Worst corner | From | Bench |
 |---|---|---|---|---|---|
-| DLL span error (span) | within 3% | -0.08% to +0.62% | ss_hot | extracted array | tone |
-| Lock time (lock_time) | at most 100 cycles | 30 to 56 cycles | ss_cold | extracted array | tone |
-| Start span (dll_start) | at most 90% of T/2 | 34.7% to 73.8% | ss_cold | extracted array | tone |
-| Span ripple (dll_ripple) | at most 1% | under 0.0001% | | extracted array | tone |
-| Function at typical (function_typical, HD3) | at most -32 dBc | -50.5 dBc | tt | extracted array | tone |
-| Fundamental (amplitude) | 180 to 320 mV | 208.6 to 275.5 mV | ff_cold, ss_hot | extracted array | tone |
-| HD3 (hd3) | at most -32 dBc | -51.7 to -48.2 dBc | ff_cold | extracted array | tone |
-| HD2 (hd2) | at most -26 dBc | -45.1 to -41.9 dBc | ss_cold | extracted array | tone |
-| Supply current (supply_current) | at most 2.2 mA | 1.11 mA | tt | extracted array | tone |
-| HD3 stretch (hd3_typical_stretch) | at most -40 dBc | -50.5 dBc | tt | extracted array | tone |
-| HD2 stretch (hd2_typical_stretch) | at most -35 dBc | -43.4 dBc | tt | extracted array | tone |
-| Stage rise spread (stage_rise_mismatch, stretch) | sigma/mean at most 3% | 1.63% | tt, 1.62 V, 30 samples | extracted array | stage |
-| Stage fall spread (stage_fall_mismatch, stretch) | sigma/mean at most 3% | 3.38%, missed | tt, 1.62 V, 30 samples | extracted array | stage |
-| Cell current spread (cell_current_mismatch, stretch) | sigma/mean at most 1% | 0.70% | tt, 1.62 V, 30 samples | schematic | cell |
-| Array HD3 (array_hd3, array configuration) | at most -32 dBc | -53.5 to -50.0 dBc | ff_cold | extracted array | array |
-| HD3 yield (hd3_yield) | at least 99% of 1000 draws at -30 dBc | 100% at every corner (99th percentile -38.2 to -44.1 dBc) | ff_hot | model, sigmas from the extracted array | yield |
-| Model against transistors (model_hd3) | within 4 dB | -0.75 dB to -0.32 dB | ff_cold | model and extracted array | model |
+| DLL span error (span) | within 3% | +0.47% to +0.66% | ff_cold | extracted array | tone |
+| Lock time (lock_time) | at most 100 cycles | 27 to 61 cycles | ss_cold | extracted array | tone |
+| Start span (dll_start) | at most 90% of T/2 | 37.0% to 78.5% | ss_cold | extracted array | tone |
+| Span ripple (dll_ripple) | at most 1% | 0.024% | ss_hot | extracted array | tone |
+| Function at typical (function_typical, HD3) | at most -32 dBc | -54.3 dBc | tt | extracted array | tone |
+| Fundamental (amplitude) | 180 to 320 mV | 204.3 to 256.3 mV | ff_cold | extracted array | tone |
+| HD3 (hd3) | at most -32 dBc | -55.6 to -52.0 dBc | ff_cold | extracted array | tone |
+| HD2 (hd2) | at most -26 dBc | -63.8 to -44.9 dBc | ss_cold | extracted array | tone |
+| Supply current (supply_current) | at most 2.2 mA | 1.37 mA | tt | extracted array | tone |
+| HD3 stretch (hd3_typical_stretch) | at most -40 dBc | -54.3 dBc | tt | extracted array | tone |
+| HD2 stretch (hd2_typical_stretch) | at most -35 dBc | -63.8 dBc | tt | extracted array | tone |
+| Stage rise spread (stage_rise_mismatch, stretch) | sigma/mean at most 3% | 1.64% | tt, 1.62 V, 30 samples | extracted array | stage |
+| Stage fall spread (stage_fall_mismatch, stretch) | sigma/mean at most 3% | 3.34%, missed | tt, 1.62 V, 30 samples | extracted array | stage |
+| Cell current spread (cell_current_mismatch, stretch) | sigma/mean at most 1% | 0.69% | tt, 1.62 V, 30 samples | schematic | cell |
+| Array HD3 (array_hd3, array configuration) | at most -32 dBc | -59.1 to -56.6 dBc | ff_cold | extracted array | array |
+| HD3 yield (hd3_yield) | at least 99% of 1000 draws at -30 dBc | 100% | | model, sigmas from the extracted array | yield |
+| Model against transistors (model_hd3) | within 4 dB | -4.76 dB on ss_hot, missed; -2.8 to -1.4 dB at tt, ss_cold, ff_cold; no value on ff_hot | ss_hot | model and extracted array | model |
 | Controller testbench (logic_bench) | 0 failures | 0 | | RTL and model, Verilator | logic |
 | Reset test (logic_reset) | 0 unknown bits | 0 | | RTL, Icarus | logic |
 | Routing (flow_violations) | 0 violations | 0 | | OpenROAD, sky130hd | flow |
@@ -68,34 +72,41 @@ The project's own rows, from the same run:
 
 | Row | Limit | Value | Worst corner | From | Bench |
 |---|---|---|---|---|---|
-| Floor span (loop_floor_span) | 130% to 280% of T/2 | 161.5% to 206.8% | ff_hot, ss_cold | extracted array | loop |
-| Loop gain at lock (loop_gain) | at most 0.5 | 0.13 to 0.43 | ff_cold | extracted array | loop |
-| vc at lock (loop_headroom) | at most 1.27 V | 0.64 V to 0.90 V | ss_cold | extracted array | loop |
+| Floor span (loop_floor_span) | 130% to 280% of T/2 | 174.1% to 222.6% | ss_hot, ss_cold | extracted array | loop |
+| Loop gain at lock (loop_gain) | at most 0.5 | 0.10 to 0.43 | ff_cold | extracted array | loop |
+| vc at lock (loop_headroom) | at most 1.27 V | 0.66 V to 0.95 V | ss_cold | extracted array | loop |
+| Dump node against vc (dump_tracking) | within 10 mV | 13.9 to 68.5 mV, missed, pending | ss_cold | extracted array | loop |
 | Pump up against down (pump_match) | within 10% | 3.2% to 4.7% | ss_hot | schematic | charge_pump |
-| Detector and pump offset (detector_offset) | within 1% of T/2 | -0.30% to +0.62% | ff_cold | schematic, array wire loads | detector |
-| Cell current lost at 0.45 V (cell_headroom) | at most 5% | 0.3% to 2.7% | ss_hot | schematic | cell |
+| Detector and pump offset (detector_offset) | within 0.5% of T/2 | -0.29% to +0.20% | ss_cold | schematic, array wire loads | detector |
+| Cell current lost at 0.45 V (cell_headroom) | at most 5% | 0.2% to 2.5% | ss_hot | schematic | cell |
+| Even and odd cell pulses (pulse_even, pulse_odd, tt) | within 10 ps of T/2 | -1.3 ps, +1.2 ps | tt | schematic | cell_timing |
+| Cells' bias settling (bias_settle) | at most 100 ns | 35.5 to 46.2 ns | ss_hot | schematic | cell_timing |
+| Pump bias kick on deselection (loop_bias_kick) | at most 1% | 0.017% to 0.13% | ss_hot | schematic | cell_timing |
+| Differential fundamental (differential_amplitude) | 360 to 640 mV | 407.9 to 512.3 mV | ff_cold | extracted array | tone |
+| Differential HD3 (differential_hd3) | at most -32 dBc | -57.7 to -53.5 dBc | ff_cold | extracted array | tone |
+| Differential HD2 (differential_hd2) | at most -26 dBc | -64.1 to -47.3 dBc | ss_cold | extracted array | tone |
+| Tap time change, sine mask against every tap (tap_change, array configuration) | at most 1 ps | 0.10 to 4.07 ps, missed on ff_hot and ss_cold, pending | ff_hot | extracted array | array |
 
-The stage's fall spread misses its stretch row. Its cause is the inverter's nmos, whose longer
-gate fixed the spread on the schematic but made the extracted line too slow to start short on
-ss_cold, so the row stays missed (four attempts in `doc/failures.md`). The cell row judges one
-cell against the mean of four cells on one bias, divided by sqrt(3/4), so the spread of the bias
-diode that all cells share, which only moves the amplitude, is not counted. The stage bench
-likewise trims vc in each sample for a span of T/2 and scales stage 16's delays to that span.
+Against the aims of this release: HD3 reads -54.3 dBc at tt (aim -56) and -52.0 dBc at worst
+(aim -50), HD2 -44.9 dBc on ss_cold (aim -48), lock takes up to 61 cycles (aim 45), and the
+supply current is 1.37 mA at tt (aim 1.5). The misses are in `doc/failures.md` with one attempt
+each so far. The stage's fall spread misses its stretch row, as in release 0.3.
 
-The array is 385 um by 36 um (13999 um2, `tap_array.area_um2` of the run) with 1883 fF of
+The array is 525 um by 39 um (20402 um2, `tap_array.area_um2` of the run) with 2602 fF of
 extracted wiring. It passes Magic's full DRC and the kit's KLayout deck, and netgen matches it
 to `cells/tap_array.sp`.
 
 The model bench measures the model's inputs at each corner with short decks (the extracted
 array's tap and gate times at its trimmed vc, one unit cell, the load, and the span error of a
 short locked loop of receiver, array, detector and pump), runs the model, and runs the whole
-circuit for 28 cycles from near lock to compare. The yield bench reads the stage and cell
-spreads from one extracted array with its mismatch in each sample and draws 1000 model
-instances from them, with the span error at the span row's 3%, so the yield reads low rather
-than high. Four planted faults, each a patch that CI applies to a copy, are caught: the
-degeneration resistor ten times short (loop_gain), the charge pump's up switch ten times wide
-(detector_offset, the span error that the model takes in), the tap index of the mask function
-one tap late (logic_bench), and odd slices drawn with the even gate (LVS of the array).
+circuit from the loop deck's lock state, failing unless its span drifts at most 0.05% of T/2
+over the 16 judged cycles. The yield bench reads the stage and cell spreads from one extracted
+array with its mismatch in each sample and draws 1000 model instances from them. Five planted
+faults, each a patch that CI applies to a copy, are aimed: the degeneration resistor ten times
+short (loop_gain), the charge pump's up switch ten times wide (detector_offset), the pump's
+current mirrored from the cells' bias (loop_bias_kick), the tap index of the mask function one
+tap late (logic_bench), and odd slices drawn with the even slices' on/onb wiring (LVS of the
+array).
 
 ![The drawn tap array, whole and its left end](doc/tap_array_layout.png)
 
@@ -128,21 +139,39 @@ CI (`.ci/run`) installs make, patch and python3-venv by apt where they are missi
 `build/venv` with numpy, pytest, matplotlib and klayout from PyPI, checks that ngspice, signoff,
 Magic, netgen, KLayout, Verilator, Icarus, Yosys, OpenROAD, OpenROAD-flow-scripts and the PDK
 are present, and runs `make test`. CI is budgeted in processor time, because a later machine
-may have only 2 cores and CI has 120 minutes there too. Two clean-clone runs of `.ci/run` on
-commit 5e5b69d, with an empty HOME, were made at the same time on this 8-core machine, and a
-third one later on 8 cores:
+may have only 2 cores and CI has 120 minutes there too; the budget is 200 core-minutes. Release
+0.3 took 208 core-minutes (tone 97, model 46, yield 15, array 15, stage 14, loop 8, faults 11,
+the rest 7) and 108 minutes on 2 cores.
 
-| Run | Cores | Wall time | Processor time (`times` at the end of the run) |
-|---|---|---|---|
-| with the locked files beside the clone | 6 (`taskset -c 2-7`) | 2089 s | 180 core-minutes |
-| with nothing beside the clone | 2 (`taskset -c 0,1`) | 6457 s (108 minutes) | 205 core-minutes |
-| commit 231d382 (this README's text only differs), locked files beside the clone | 8, machine otherwise idle | 2230 s | 196 core-minutes |
+The clean-clone run of this release named above ran on 6 cores (`taskset -c 0-5`, empty HOME,
+nothing beside the clone) while two single-core runs outside CI shared the machine's other two
+cores. Its tone runs took about 25 to 31 minutes each on one core, against 17 to 22 in release
+0.3, because each slice now has more devices and the runs shared the machine. The ledger below
+is the wall time of each bench's run folders in that run, which overstates processor time on a
+loaded machine:
 
-All three ended SIGNOFF PASS on both configurations. The budget is 220 core-minutes, and the
-2-core run stays 12 minutes inside CI's 120. The five tone runs take about 17 minutes each on one core
-with ngspice's KLU solver, and the five model runs about 9. The two runs shared the machine's
-memory, and other simulations ran beside them, so the 2-core run's processor time reads
-higher than the 6-core one's.
+| Bench | Runs | Minutes (sum of run folders' wall time) |
+|---|---|---|
+| tone | 5 | 143.3 |
+| model | 5 | 57.8 |
+| array | 5 | 32.2 |
+| yield | 10 | 23.8 |
+| stage | 30 | 23.4 |
+| loop | 5 | 11.6 |
+| detector | 5 | 2.1 |
+| flow | 1 | 1.4 |
+| cell_timing | 5 | 0.9 |
+| cell, charge_pump, logic | 41 | 0.5 |
+| sum | | 297 |
+
+The faults' reruns and the tests come on top. The run's own processor-time total (`times` at
+its end) was not read in this session.
+
+A run timed under `taskset -c 0,1` was started on the same commit's parent and stopped when the
+array configuration failed; none was made on the final commit, so the 2-core time of this
+release is not measured. By the measured tone runs alone (five at 25 minutes or more) the
+release does not fit 200 core-minutes, and the savings planned (the model bench's shorter
+whole-circuit run) were taken back on ff_hot, where its span had not settled.
 
 ## Pins
 

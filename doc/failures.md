@@ -271,3 +271,14 @@ to a span within 0.02%, read -58.3 dBc, so most of the gap is the span error, no
 shape. The detector bench reads +0.13% at tt, so about 0.4% of the span error comes from what
 that bench leaves out (the receiver's duty and the top level's wire loads).
 Fix: none yet. One attempt is recorded here; the two more that the aim asks for are open.
+
+## HD2 on ss_cold and lock time on the slow corners
+The sign-off run of release 0.4 read HD2 of -44.9 dBc on ss_cold (-54.9 dBc or better at the
+other corners), against an aim of -48 dBc at the worst corner, and lock after 60 and 61 cycles
+on ss_hot and ss_cold, against an aim of 45 (tone bench, extracted array). The single-cell
+pulses, equal within 1.5 ps at tt, differ by about 58 ps between even and odd cells on ss_cold
+(cell_timing bench run at that corner), which is the even-order error that HD2 sees. The first
+span after reset is 78% of T/2 on ss_cold, and the loop slews from there with full-width down
+pulses.
+Fix: none yet. One attempt is recorded for each; the tap gate's crossing over corners and the
+start span are where the next ones go.
