@@ -167,9 +167,9 @@ loaded machine:
 The faults' reruns and the tests come on top. The run's own processor-time total (`times` at
 its end) was not read in this session.
 
-A run timed under `taskset -c 0,1` was started on the same commit's parent and stopped when the
-array configuration failed; none was made on the final commit, so the 2-core time of this
-release is not measured. By the measured tone runs alone (five at 25 minutes or more) the
+A run under `taskset -c 0,1` was started on an earlier commit (075fcee) and stopped by hand
+once the 6-core run of that commit had failed in the array configuration; none was made on a
+later commit, so the 2-core time of this release is not measured. By the measured tone runs alone (five at 25 minutes or more) the
 release does not fit 200 core-minutes, and the savings planned (the model bench's shorter
 whole-circuit run) were taken back on ff_hot, where its span had not settled.
 

@@ -81,7 +81,9 @@ clock-to-output delay to that window.
 
 ## Performance
 
-Every figure comes from the sign-off run named at the end of this page (`signoff run` on
+The tables on this page are release 0.3's and have not been redone for release 0.4, whose
+circuit differs in the tap gates, the bias, the pump's dump node, the detector and the second
+output; the README gives release 0.4's sign-off figures. Every figure comes from the sign-off run named at the end of this page (`signoff run` on
 `signoff/maksin.toml` and `signoff/tap_array.toml`, ngspice 45 with the KLU solver). In the
 whole-circuit benches the array (delay line, tap gates, unit cells and tap buffers) is the
 netlist extracted from its layout, with capacitance only, and the other blocks are schematics
