@@ -39,8 +39,10 @@ at -40 C and 125 C with the passives at the matching extreme. Worst figure over 
 unless the row is at typical only.
 
 That run ended SIGNOFF OPEN on the array's configuration (tap_change on the pending list) and
-SIGNOFF ERROR on the top level's, because the model bench's whole circuit on ff_hot had not
-settled (span drift 0.11% of T/2 against 0.05%) and the model row missed on ss_hot. Neither is
+SIGNOFF FAIL on the top level's: the model bench's whole circuit on ff_hot had not settled (span
+drift 0.11% of T/2 against 0.05%, since given twenty start cycles in place of twelve, not yet
+rerun), the model row missed on ss_hot, and the dump row's record of attempts was written in a
+form that signoff could not read (since moved to the pending list alone). Neither is
 signed off: only SIGNOFF PASS is. `signoff/pending` lists what is not met, with its figure.
 
 | Row | Limit | Value | Worst corner | From | Bench |
@@ -102,7 +104,7 @@ short locked loop of receiver, array, detector and pump), runs the model, and ru
 circuit from the loop deck's lock state, failing unless its span drifts at most 0.05% of T/2
 over the 16 judged cycles. The yield bench reads the stage and cell spreads from one extracted
 array with its mismatch in each sample and draws 1000 model instances from them. Five planted
-faults, each a patch that CI applies to a copy, are aimed: the degeneration resistor ten times
+faults, each a patch that CI applies to a copy, were all caught in that run: the degeneration resistor ten times
 short (loop_gain), the charge pump's up switch ten times wide (detector_offset), the pump's
 current mirrored from the cells' bias (loop_bias_kick), the tap index of the mask function one
 tap late (logic_bench), and odd slices drawn with the even slices' on/onb wiring (LVS of the
@@ -164,8 +166,8 @@ loaded machine:
 | cell, charge_pump, logic | 41 | 0.5 |
 | sum | | 297 |
 
-The faults' reruns and the tests come on top. The run's own processor-time total (`times` at
-its end) was not read in this session.
+The faults' reruns (678 s of wall time in the top level's configuration) and the tests come on
+top. The run stopped at the failed configuration, so `.ci/run` printed no processor-time total.
 
 A run under `taskset -c 0,1` was started on an earlier commit (075fcee) and stopped by hand
 once the 6-core run of that commit had failed in the array configuration; none was made on a
