@@ -348,7 +348,7 @@ the extracted array unless the row says schematic; the README gives the sign-off
      - serious
      - The tone step stays at 25 ps. The model bench's whole circuit starts at its loop deck's
        lock and fails unless its span drifts at most 0.05% of T/2 over the judged cycles; four
-       start cycles drifted 0.41% on ff_hot, so it keeps twelve. The new rows ride on short
+       start cycles drifted 0.41% on ff_hot and twelve 0.11%, so it now runs twenty. The new rows ride on short
        benches (cell_timing) and the new fault reruns that bench alone. The README's ledger
        gives the measured cost.
      - the ledger and the 2-core run in the README

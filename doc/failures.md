@@ -282,3 +282,10 @@ span after reset is 78% of T/2 on ss_cold, and the loop slews from there with fu
 pulses.
 Fix: none yet. One attempt is recorded for each; the tap gate's crossing over corners and the
 start span are where the next ones go.
+
+## Model bench's whole circuit not settled on ff_hot
+Started at the loop deck's lock, the model bench's whole circuit drifted 0.41% of T/2 over its
+16 judged cycles on ff_hot after four start cycles, and 0.11% after twelve (clean-clone run of
+d2e4277), against the 0.05% that the bench allows, so the bench failed there. The line still
+starts from rest, and the loop's answer to its fast first edge dies out slowly on ff_hot.
+Fix: twenty start cycles; not yet rerun on ff_hot when this was written.
