@@ -40,8 +40,8 @@ unless the row is at typical only.
 
 That run ended SIGNOFF OPEN on the array's configuration (tap_change on the pending list) and
 SIGNOFF FAIL on the top level's: the model bench's whole circuit on ff_hot had not settled (span
-drift 0.11% of T/2 against 0.05%, since given twenty start cycles in place of twelve, not yet
-rerun), the model row missed on ss_hot, and the dump row's record of attempts was written in a
+drift 0.11% of T/2 against 0.05%, since given twenty start cycles in place of twelve, with which
+a later signoff sim run of the model bench on ff_hot passed at -1.41 dB), the model row missed on ss_hot, and the dump row's record of attempts was written in a
 form that signoff could not read (since moved to the pending list alone). Neither is
 signed off: only SIGNOFF PASS is. `signoff/pending` lists what is not met, with its figure.
 

@@ -288,4 +288,5 @@ Started at the loop deck's lock, the model bench's whole circuit drifted 0.41% o
 16 judged cycles on ff_hot after four start cycles, and 0.11% after twelve (clean-clone run of
 d2e4277), against the 0.05% that the bench allows, so the bench failed there. The line still
 starts from rest, and the loop's answer to its fast first edge dies out slowly on ff_hot.
-Fix: twenty start cycles; not yet rerun on ff_hot when this was written.
+Fix: twenty start cycles. The bench then passed on ff_hot, with the model 1.41 dB from the
+transistors (one signoff sim run of the model bench at ff_hot, commit 9a01250).
