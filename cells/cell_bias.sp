@@ -15,13 +15,16 @@ xim icp iref i1 vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=1.45 as=1.45 pd=10.58 p
 * reaches iref only through two mirrors.
 xfs f1 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfm fp iref f1 vss sky130_fd_pr__nfet_01v8 w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfd fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfo vbias fp vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=1 ad=4.87 as=4.87 pd=34.18 ps=34.18
+* The pmos pair is wide and long: at 8/1 its diode left node fp at 0.16 V on ss_cold, the
+* mirror below it in triode, and each cell lost 10% of its current at 1.62 V.
+xfd fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xfo vbias fp vdd vdd sky130_fd_pr__pfet_01v8 w=201.6 l=2 ad=58.46 as=58.46 pd=403.78 ps=403.78
 
-* cascode gate from 20 uA into a long diode
+* cascode gate from 20 uA into a long diode; the pmos pair is wide so that the mirror
+* below it keeps its headroom at 1.62 V
 xcs c1 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcm c2 iref c1 vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcp1 c2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcp2 vcas c2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp1 c2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcp2 vcas c2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcd vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cell_bias
