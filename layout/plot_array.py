@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image  # noqa: E402
 
 LAYER_PROPERTIES = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp")
-CLOSE_WIDTH = 46  # front dummy column and slices 0 and 1, um
+CLOSE_WIDTH = 41  # front dummy column and slices 0 and 1, um
 
 
 def render(gds, box, width, folder, name):

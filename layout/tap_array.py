@@ -13,8 +13,8 @@ NI_W, NI_L = 1.0, 0.15  # inverter nmos
 # tap gate (tap_gate.sp, tap_shaper.sp)
 LOGIC_L = 0.15
 SEL_P_W, SEL_N_W = 0.84, 0.42  # static select and its inverter
-TAP_P_W, TAP_N_W = 0.84, 0.42  # the two inverters after the tap
-NAND_P_W, NAND_N_W = 0.6, 0.5  # series nmos sized for equal crossings
+TAP_P_W, TAP_N_W = 0.84, 0.42  # first inverter, the tap's only load
+TAPD_P_W, TAPD_N_W = 1.68, 0.84  # second inverter, twice the first
 SHAPE_P_W, SHAPE_N_W = 1.0, 0.5  # first inverter of same
 PASS_P_W, PASS_N_W = 1.2, 0.6  # pass gate of inverse
 DRIVE_P_W, DRIVE_N_W = 1.6, 0.64  # output inverters
@@ -29,6 +29,7 @@ SW_W, SW_L = 4.0, 0.15  # select switch
 SRC_W, SRC_L = 10.0, 1.5  # source, 15 um2 for matching
 CAS_W, CAS_L = 4.0, 0.5  # cascode
 STEER_W, STEER_L = 2.0, 0.15  # steering pair
+DUMMY_W = 1.0  # overlap dummies, half the pair
 
 # Largest finger heights. The kit's models are binned in width, so fingers don't simulate as one
 # device: at the line's currents three 2 um fingers of the starving pmos carry 12% to 30% more than
@@ -41,7 +42,7 @@ SRC_FINGER = 10.0
 NMOS_ROOM = NS_FINGER  # room for the stage nmos at w=8
 
 SLICES = 33
-PITCH = 15.0
+PITCH = 13.6
 SD = 0.29  # source or drain strip: contact and its clearance to the gates
 ENDCAP = 0.13
 
@@ -207,21 +208,23 @@ X_IN = 3.285  # the stage's input
 X_BIAS = 2.0  # vbp and vbn drop to their gates
 X_BUF1, X_BUF2 = 4.235, 5.235
 X_BUF = X_BUF2 + 2 * SD + LOGIC_L - SD / 2  # buffer output, up to the top edge
-X_TAPB, X_TAPD, X_NAND = 6.27, 7.27, 8.27
-X_SHAPE, X_SAME, X_PASS, X_INVERSE = 9.71, 10.71, 11.71, 12.71
-X_SEL_INV, X_SEL_NOR = 13.71, 14.71
-X_NAND_SIDE, X_SEL_SIDE = X_NAND - 0.035, X_SEL_INV + 0.815  # lanes where the gate outputs step aside
+X_TAPB, X_TAPD = 6.27, 7.27
+X_SHAPE, X_SAME, X_PASS, X_INVERSE = 8.31, 9.31, 10.31, 11.31
+X_SEL_INV, X_SEL_NOR = 12.31, 13.31
+X_SEL_SIDE = X_SEL_INV + 0.815  # lane where selb steps aside
 X_SAME_DROP = X_SAME + 2 * SD + LOGIC_L - SD / 2  # the shaper's outputs down to the steering pair
 X_INVERSE_DROP = X_INVERSE + 2 * SD + LOGIC_L - SD / 2
 X_SEL = X_SEL_INV + SD / 2
 X_TRI = X_SEL_NOR + SD + LOGIC_L / 2
 X_EN = X_TRI + LOGIC_L + SD
-X_SOURCE = 6.68
+X_SOURCE = 5.28
 X_STEER = X_PASS  # steering pair between the two drops
-X_SWITCH = X_STEER + 3 * SD + 2 * STEER_L + 0.4
-X_OUTN, X_OUT = 10.35, 10.85  # the steering pair's wires down to the straps
+X_OFF_DUMMY = X_STEER - 1.1  # outn's dummy, left of the pair
+X_ON_DUMMY = X_STEER + 3 * SD + 2 * STEER_L + 0.3  # out's dummy, right of it
+X_SWITCH = X_ON_DUMMY + 0.35  # its vss strip rises past that dummy
+X_OUTN, X_OUT = 8.95, 9.45  # the steering pair's wires down to the straps
 X_SHIELD = 5.0  # ties the shield line to the vss rail
-Y_G = Y_P + NAND_P_W / 2  # g along the pmos, from the nand to the shaper
+Y_TAPD = Y_P + 0.3  # tapd along the pmos, to the shaper
 
 
 def stage(pen):
@@ -338,47 +341,31 @@ def follower(pen, x, p_width, n_width, source):
 
 
 def tap_gate(pen):
-    """Two inverters from the tap, the nand with sel, the shaper and the static select; drops to the unit cell."""
-    # tap inverters
+    """Two inverters from the tap, the shaper and the static select; drops to the unit cell."""
+    # tap inverters; tapd runs on met1 to the shaper
     tapb, gate = inverter(pen, X_TAPB, TAP_P_W, TAP_N_W, True)
     jog(pen, gate, X_TAPB - 0.085, LT)
     pen.contact(X_TAPB - 0.085, LT, up="met1")
     pen.box("li", tapb - 0.085, Y_N - TAP_N_W, tapb + 0.085, Y_P)
-    tapd = follower(pen, X_TAPD, TAP_P_W, TAP_N_W, tapb)
-    pen.mcon(tapd, L4)
-
-    # nand of tapd and sel; g meets its pmos drains on met1 and runs on to the pass gate
-    p, gates, _ = pen.mos(X_NAND, Y_P, NAND_P_W, [LOGIC_L] * 2, ["g", "vdd", "g"])
-    n, _, _ = pen.mos(X_NAND, Y_N - NAND_N_W, NAND_N_W, [LOGIC_L] * 2, ["g", None, "vss"])
-    to_vdd(pen, p[1], Y_P + NAND_P_W)
-    to_vss(pen, n[2], Y_N - NAND_N_W)
-    for gate in gates:
-        column(pen, gate, Y_N, Y_P)
-    tap_in, sel_in = gates
-    pen.contact(centre(tap_in), L4, up="met1")
-    pen.hline("met1", tapd, centre(tap_in), L4, 0.23)
-    pen.contact(centre(sel_in), L2, up="met1")
-    pen.hline("met1", centre(sel_in), X_SEL, L2, 0.23)
-    bulge(pen, p[0], X_NAND_SIDE, L2, L5)
-    for strip in (p[0], p[2]):
-        pen.mcon(strip, Y_G)
+    tapd = follower(pen, X_TAPD, TAPD_P_W, TAPD_N_W, tapb)
+    pen.mcon(tapd, Y_TAPD)
 
     # shaper: two inverters give same
     a, gate = inverter(pen, X_SHAPE, SHAPE_P_W, SHAPE_N_W, True)
     pen.box("li", a - 0.085, Y_N - SHAPE_N_W, a + 0.085, Y_P)
     jog(pen, gate, X_SHAPE - 0.085, L5)
     pen.contact(X_SHAPE - 0.085, L5, up="met1")
-    pen.vline("met1", X_SHAPE - 0.085, L5, Y_G, 0.23)
+    pen.vline("met1", X_SHAPE - 0.085, L5, Y_TAPD, 0.23)
     same = follower(pen, X_SAME, DRIVE_P_W, DRIVE_N_W, a)
 
     # pass gate and one inverter give inverse
-    strips, (p_gate,), _ = pen.mos(X_PASS, Y_P, PASS_P_W, [LOGIC_L], ["g", "b"])
-    _, (n_gate,), _ = pen.mos(X_PASS, Y_N - PASS_N_W, PASS_N_W, [LOGIC_L], ["g", "b"])
-    g, b = strips
-    for strip, low in ((g, Y_N - PASS_N_W), (b, Y_N - PASS_N_W)):
-        pen.box("li", strip - 0.085, low, strip + 0.085, Y_P)
-    pen.mcon(g, Y_G)
-    pen.hline("met1", p[0] - 0.13, g + 0.13, Y_G, 0.32)
+    strips, (p_gate,), _ = pen.mos(X_PASS, Y_P, PASS_P_W, [LOGIC_L], ["tapd", "b"])
+    _, (n_gate,), _ = pen.mos(X_PASS, Y_N - PASS_N_W, PASS_N_W, [LOGIC_L], ["tapd", "b"])
+    pass_in, b = strips
+    for strip in (pass_in, b):
+        pen.box("li", strip - 0.085, Y_N - PASS_N_W, strip + 0.085, Y_P)
+    pen.mcon(pass_in, Y_TAPD)
+    pen.hline("met1", tapd - 0.13, pass_in + 0.13, Y_TAPD, 0.32)
     inverse = follower(pen, X_INVERSE, DRIVE_P_W, DRIVE_N_W, b)
 
     # The pass gate's two gates part in the channel and step right past b, pmos to vss and nmos to vdd.
@@ -401,7 +388,7 @@ def tap_gate(pen):
         pen.mcon(x, L4)
         pen.via1(x, L4)
 
-    # select inverter, sel down to the switch and across to the nand
+    # select inverter, sel down to the switch
     sel, gate = inverter(pen, X_SEL_INV, SEL_P_W, SEL_N_W, False)
     pen.box("li", sel - 0.085, Y_N - SEL_N_W, sel + 0.085, Y_P)
     jog(pen, gate, X_SEL_SIDE, L4)
@@ -450,7 +437,7 @@ def source_and_switch(pen):
 
 
 def unit_cell(pen, odd):
-    """Source, cascode, steering pair and switch; on and onb arrive on met2 from the gate above."""
+    """Source, cascode, steering pair and its dummies, and switch; on and onb arrive on met2 from the gate above."""
     gap = 0.4
     drains, right, _ = source_and_switch(pen)
     cas, cas_gates, right = pen.mos(right + gap, CELL_TOP - CAS_W, CAS_W, [CAS_L], ["s2", "s3"])
@@ -465,24 +452,36 @@ def unit_cell(pen, odd):
             pen.mcon(strip, y)
         pen.hline("met1", min(strips) - 0.13, max(strips) + 0.13, y, 0.23)
 
+    # overlap dummies, outn's left of the pair and out's right
+    off_dummy, (off_dummy_gate,), _ = pen.mos(X_OFF_DUMMY, CELL_TOP - DUMMY_W, DUMMY_W, [STEER_L], ["outn", "outn"])
+    on_dummy, (on_dummy_gate,), _ = pen.mos(X_ON_DUMMY, y_steer + 0.5, DUMMY_W, [STEER_L], ["out", "out"])
+    sw_vss = X_SWITCH + 2 * SD + SW_L - SD / 2
+    assert sw_vss - max(on_dummy) > 0.339, "the switch's vss strip meets out's dummy"
+
     # outn and out step left, then down to their straps
-    for strip, x, y, strap in ((steer[0], X_OUTN, y_steer + 1.6, OUTN_STRAP), (steer[2], X_OUT, y_steer + 1.0, OUT_STRAP)):
-        pen.mcon(strip, y)
-        pen.hline("met1", x, strip, y, 0.23)
+    for strips, x, y, strap in ((off_dummy + [steer[0]], X_OUTN, y_steer + 1.6, OUTN_STRAP),
+                                ([steer[2]] + on_dummy, X_OUT, y_steer + 1.0, OUT_STRAP)):
+        for strip in strips:
+            pen.mcon(strip, y)
+        pen.hline("met1", x, max(strips), y, 0.23)
         pen.via1(x, y)
         pen.vline("met2", x, sum(strap) / 2, y, 0.2)
         pen.via2(x, sum(strap) / 2)
 
-    # steering gates below the pair: on near, onb far
+    # steering and dummy gates below the pair: on near, onb far
     near, far = y_steer - 0.5, y_steer - 1.05
     assert far > Y_CELL + 4.2, "the steering gates need room above the source's inner wire"
-    column(pen, off_gate, far, y_steer)
-    pen.contact(centre(off_gate), far, up="met1")
-    column(pen, on_gate, near, y_steer)
-    pen.contact(centre(on_gate), near, up="met1")
-    onb_drop, on_drop = (X_INVERSE_DROP, X_SAME_DROP) if odd else (X_SAME_DROP, X_INVERSE_DROP)
-    for drop, gate, y in ((onb_drop, off_gate, far), (on_drop, on_gate, near)):
-        pen.hline("met1", drop, centre(gate), y, 0.23)
+    for gate, y, top in ((off_gate, far, y_steer), (on_gate, near, y_steer),
+                         (off_dummy_gate, near, CELL_TOP - DUMMY_W), (on_dummy_gate, far, y_steer + 0.5)):
+        column(pen, gate, y, top)
+        pen.contact(centre(gate), y, up="met1")
+
+    # We draw the gate lines as tall as the contacts' pads: a dummy's contact sits close enough to
+    # a drop's via to leave a met1 notch between the two pads.
+    onb_drop, on_drop = (X_SAME_DROP, X_INVERSE_DROP) if odd else (X_INVERSE_DROP, X_SAME_DROP)
+    for drop, gates, y in ((onb_drop, (off_gate, on_dummy_gate), far), (on_drop, (on_gate, off_dummy_gate), near)):
+        ends = [drop] + [centre(gate) for gate in gates]
+        pen.hline("met1", min(ends), max(ends), y, 0.32)
         pen.via1(drop, y)
         pen.vline("met2", drop, y, L4, 0.2)
 
