@@ -37,7 +37,7 @@ tone: venv gds
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt --out build/tone_tt
 
 blocks: venv gds
-	$(SIGNOFF) sim $(CONFIG) stage loop cell charge_pump detector --corner tt --samples 0 --out build/blocks_tt
+	$(SIGNOFF) sim $(CONFIG) stage loop cell cell_timing pulse charge_pump detector --corner tt --samples 0 --out build/blocks_tt
 
 # runs outside CI, recorded in doc/runs.md
 OUTSIDE := benches/outside_ci.toml
@@ -57,9 +57,9 @@ duty: venv gds
 crossings: gds
 	-$(SIGNOFF) sim $(OUTSIDE) stage loop cell charge_pump detector --corner $(CROSSINGS) --samples 0 --out build/crossings
 
-# the detector at process skew, 1.8 V and 27 C
+# the detector and the cell pulses at process skew, 1.8 V and 27 C
 skew:
-	$(SIGNOFF) sim $(OUTSIDE) detector --corner sf,fs --out build/skew
+	$(SIGNOFF) sim $(OUTSIDE) detector pulse --corner sf,fs --out build/skew
 
 # the array extracted with capacitance only, then with resistance too, at typical
 array-rc: venv gds

@@ -5,7 +5,7 @@ Maksin tap array alone, its line trimmed to a span of T/2
 .include ../cells/sum_load.sp
 
 * 100 MHz clock through 50 ohm
-.param vcx=1.0 trix=0
+.param vcx=1.0 trix=0 enx=1
 vsupply vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
 iref refsupply iref 20u
@@ -13,9 +13,11 @@ vvc vc 0 {vcx}
 vclk clksource 0 pulse(0 {vdd} 0.4n 100p 100p 4.9n 10n)
 rclk clksource clk 50
 
-* mask 0x0B77DDA0, selected cells summed into the load and the 1 pF receiver input
+* mask 0x0B77DDA0, selected cells summed into the load and the 1 pF receiver input; enx = 0
+* turns the mask off
+vsine sine 0 {enx*vdd}
 xclkrx vdd 0 clk clk0 clkrx
-xarray vdd 0 clk0 vbn vbp vbias vcas 0 0 0 0 0 vdd 0 vdd vdd 0 vdd vdd vdd 0 vdd vdd vdd vdd vdd 0 vdd vdd vdd 0 vdd vdd 0 vdd 0 0 0 0 tri out outn ref fb tap_array
+xarray vdd 0 clk0 vbn vbp vbias vcas 0 0 0 0 0 sine 0 sine sine 0 sine sine sine 0 sine sine sine sine sine 0 sine sine sine 0 sine sine 0 sine 0 0 0 0 tri out outn ref fb tap_array
 xvb vdd 0 vc iref vbn vbp 0 dump vcdl_bias
 xcb vdd 0 iref vcas icp vbias cell_bias
 xload vdd 0 out sum_load
@@ -31,7 +33,7 @@ vicp vdd icp 0
 cref ref 0 5f
 cfb fb 0 5f
 
-.save v(clk0) v(xarray.tap0) v(xarray.tap1) v(xarray.tap2) v(xarray.tap3) v(xarray.tap4) v(xarray.tap5) v(xarray.tap6) v(xarray.tap7) v(xarray.tap8) v(xarray.tap9) v(xarray.tap10) v(xarray.tap11) v(xarray.tap12) v(xarray.tap13) v(xarray.tap14) v(xarray.tap15) v(xarray.tap16) v(xarray.tap17) v(xarray.tap18) v(xarray.tap19) v(xarray.tap20) v(xarray.tap21) v(xarray.tap22) v(xarray.tap23) v(xarray.tap24) v(xarray.tap25) v(xarray.tap26) v(xarray.tap27) v(xarray.tap28) v(xarray.tap29) v(xarray.tap30) v(xarray.tap31) v(xarray.tap32) v(out) v(xarray.xs5.on) v(xarray.xs7.on) v(xarray.xs8.on) v(xarray.xs10.on) v(xarray.xs11.on) v(xarray.xs12.on) v(xarray.xs14.on) v(xarray.xs15.on) v(xarray.xs16.on) v(xarray.xs17.on) v(xarray.xs18.on) v(xarray.xs20.on) v(xarray.xs21.on) v(xarray.xs22.on) v(xarray.xs24.on) v(xarray.xs25.on) v(xarray.xs27.on) v(vdd) i(vicp)
+.save v(clk0) v(xarray.tap0) v(xarray.tap1) v(xarray.tap2) v(xarray.tap3) v(xarray.tap4) v(xarray.tap5) v(xarray.tap6) v(xarray.tap7) v(xarray.tap8) v(xarray.tap9) v(xarray.tap10) v(xarray.tap11) v(xarray.tap12) v(xarray.tap13) v(xarray.tap14) v(xarray.tap15) v(xarray.tap16) v(xarray.tap17) v(xarray.tap18) v(xarray.tap19) v(xarray.tap20) v(xarray.tap21) v(xarray.tap22) v(xarray.tap23) v(xarray.tap24) v(xarray.tap25) v(xarray.tap26) v(xarray.tap27) v(xarray.tap28) v(xarray.tap29) v(xarray.tap30) v(xarray.tap31) v(xarray.tap32) v(out) v(xarray.xs5.on) v(xarray.xs7.on) v(xarray.xs8.on) v(xarray.xs10.on) v(xarray.xs11.on) v(xarray.xs12.on) v(xarray.xs14.on) v(xarray.xs15.on) v(xarray.xs16.on) v(xarray.xs17.on) v(xarray.xs18.on) v(xarray.xs20.on) v(xarray.xs21.on) v(xarray.xs22.on) v(xarray.xs24.on) v(xarray.xs25.on) v(xarray.xs27.on) v(vdd) i(vicp) v(outn)
 .tran 20p 30.4n 0 20p
 .control
 
@@ -97,5 +99,13 @@ let down = abs(icp_low - icp_before)
 let loop_bias_kick_pct = (up + down + abs(up - down))/2/abs(icp_before)*100
 print loop_bias_kick_pct
 wrdata array_all.dat v(clk0) v(xarray.tap0) v(xarray.tap1) v(xarray.tap2) v(xarray.tap3) v(xarray.tap4) v(xarray.tap5) v(xarray.tap6) v(xarray.tap7) v(xarray.tap8) v(xarray.tap9) v(xarray.tap10) v(xarray.tap11) v(xarray.tap12) v(xarray.tap13) v(xarray.tap14) v(xarray.tap15) v(xarray.tap16) v(xarray.tap17) v(xarray.tap18) v(xarray.tap19) v(xarray.tap20) v(xarray.tap21) v(xarray.tap22) v(xarray.tap23) v(xarray.tap24) v(xarray.tap25) v(xarray.tap26) v(xarray.tap27) v(xarray.tap28) v(xarray.tap29) v(xarray.tap30) v(xarray.tap31) v(xarray.tap32)
+
+* Off: no cell selected, every gate still toggling. Whatever tone is left on out and outn
+* comes through the pairs' overlap and the wiring, the last 8 of 12 cycles.
+alterparam trix = 0
+alterparam enx = 0
+reset
+tran 20p 120.4n 40n 20p
+wrdata array_off.dat v(out) v(outn)
 .endc
 .end

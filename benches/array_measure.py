@@ -16,6 +16,7 @@ ON = re.compile(r"v\((?:.*\.)?xs(\d+)[._]on\)")
 CLOCK = re.compile(r"v\((?:.*\.)?clk0\)")
 SLICES = 33
 OUT = re.compile(r"v\((?:.*\.)?out\)")
+OUTN = re.compile(r"v\((?:.*\.)?outn\)")
 
 
 def falling_edges(time, volts, threshold):
@@ -104,6 +105,16 @@ def tap_times(names, data, period, cycles, vdd):
     return np.array(times)
 
 
+def off_tone(names, data, period, cycles):
+    """Fundamental left on out and on out - outn with no cell selected, V."""
+    time = data[:, 0]
+    if time[-1] - cycles * period < time[0]:
+        raise MeasureError(f"off record of {time[-1] - time[0]:.4g} s is shorter than {cycles} periods")
+    out = data[:, single_column(names, OUT, "out in the off record")]
+    outn = data[:, single_column(names, OUTN, "outn in the off record")]
+    return harmonics(time, out, period, cycles)[0], harmonics(time, out - outn, period, cycles)[0]
+
+
 def measure(names, data, period, cycles, vdd, all_names=None, all_data=None, all_cycles=2):
     time = data[:, 0]
     t_end = time[-1]
@@ -186,11 +197,17 @@ def parse_arguments(argv):
     parser.add_argument("file", nargs="?", help="wrdata record (default $SIGNOFF_DIR/array.dat)")
     parser.add_argument("all_file", nargs="?",
                         help="record with every tap selected (default: array_all.dat beside FILE)")
+    parser.add_argument("--off-file", help="record with no cell selected (default: array_off.dat beside FILE)")
+    parser.add_argument("--off-cycles", type=int, default=8, help="cycles judged in the off record")
     arguments = parser.parse_args(argv)
 
     take_run_defaults(parser, arguments, "array.dat")
     if arguments.all_file is None:
         arguments.all_file = os.path.join(os.path.dirname(arguments.file), "array_all.dat")
+    if arguments.off_file is None:
+        arguments.off_file = os.path.join(os.path.dirname(arguments.file), "array_off.dat")
+    if arguments.off_cycles < 1:
+        parser.error("--off-cycles must be at least 1")
     if not arguments.period > 0 or not arguments.vdd > 0 or arguments.cycles < 1:
         parser.error("--period and --vdd must be positive, --cycles at least 1")
     if arguments.all_cycles < 1:
@@ -203,8 +220,12 @@ def main(argv=None):
     try:
         names, data = read_record(arguments.file)
         all_names, all_data = read_record(arguments.all_file)
+        off_names, off_data = read_record(arguments.off_file)
         figures = measure(names, data, arguments.period, arguments.cycles, arguments.vdd,
                           all_names, all_data, arguments.all_cycles)
+        off = off_tone(off_names, off_data, arguments.period, arguments.off_cycles)
+        figures += [("off_fundamental_mv", lambda: 1e3 * off[0]),
+                    ("off_differential_fundamental_mv", lambda: 1e3 * off[1])]
     except MeasureError as error:
         print(f"array_measure: {error}", file=sys.stderr)
         return 1

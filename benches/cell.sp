@@ -40,10 +40,25 @@ meas dc top find i(vout) at=$mean_level
 let loss = (1 - low/top)*100
 set triangle_loss = "$&loss"
 
+* The cells' current at 1.62 V against 1.98 V, at this corner's process and temperature,
+* with out at its mean level below each supply
+alterparam vdd = 1.98
+reset
+op
+let high_supply = -i(vout)
+set high_ua = "$&high_supply"
+alterparam vdd = 1.62
+reset
+op
+let low_supply = -i(vout)
+let feed_droop_pct = (1 - low_supply/$high_ua)*100
+set droop = "$&feed_droop_pct"
+
 let current_ua = $judged
 let cell_ua = $cell_level
 let mean_ua = $mean_level4
 let triangle_loss_pct = $triangle_loss
-print current_ua cell_ua mean_ua triangle_loss_pct
+let feed_droop_pct = $droop
+print current_ua cell_ua mean_ua triangle_loss_pct feed_droop_pct
 .endc
 .end

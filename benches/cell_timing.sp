@@ -9,13 +9,14 @@ xrefl vdd 0 vbias cell_reference
 xrefr vdd 0 vbias cell_reference
 xcb vdd 0 iref vcas vdd vbias cell_bias
 
-* an even and an odd cell behind their gates, driven by a tap with a high time of exactly
-* T/2 at vdd/2; each pulse of current should last T/2
+* An even and an odd cell behind their gates, driven by ideal tap edges with a high time of
+* exactly T/2 at vdd/2. The pulse bench judges the pulses on the line's own edges; these two
+* figures stay as a check of the gate alone.
 vtap tap 0 pulse(0 {vdd} 1n 150p 150p 4.85n 10n)
 vtapn tapn 0 pulse({vdd} 0 1n 150p 150p 4.85n 10n)
-xgeven vdd 0 tap vdd 0 onbeven oneven seleven tap_gate
+xgeven vdd 0 tap vdd 0 oneven onbeven seleven tap_gate
 xceven 0 seleven oneven onbeven vbias vcas outeven dumpeven current_cell
-xgodd vdd 0 tapn vdd 0 onodd onbodd selodd tap_gate
+xgodd vdd 0 tapn vdd 0 onbodd onodd selodd tap_gate
 xcodd 0 selodd onodd onbodd vbias vcas outodd dumpodd current_cell
 voeven outeven 0 {vdd-0.27}
 vdeven dumpeven 0 {vdd-0.27}
@@ -76,10 +77,10 @@ meas tran fulleven find i(voeven) at=25n
 meas tran fullodd find i(voodd) at=25n
 meas tran qeven integ i(voeven) from=20.5n to=30.5n
 meas tran qodd integ i(voodd) from=20.5n to=30.5n
-let pulse_even_ps = (qeven/fulleven - 5e-9)*1e12
-let pulse_odd_ps = (qodd/fullodd - 5e-9)*1e12
-set pulse_even = "$&pulse_even_ps"
-set pulse_odd = "$&pulse_odd_ps"
+let ideal_pulse_even_ps = (qeven/fulleven - 5e-9)*1e12
+let ideal_pulse_odd_ps = (qodd/fullodd - 5e-9)*1e12
+set pulse_even = "$&ideal_pulse_even_ps"
+set pulse_odd = "$&ideal_pulse_odd_ps"
 
 * time for the watched cell to come within 1% of its final current, before the deselection
 tran 0.2n 400n 0 0.2n
@@ -104,8 +105,8 @@ let up = abs(icp_high - icp_before)
 let down = abs(icp_low - icp_before)
 let loop_bias_kick_pct = (up + down + abs(up - down))/2/abs(icp_before)*100
 let bias_settle_ns = (later - 10e-9)*1e9
-let pulse_even_ps = $pulse_even
-let pulse_odd_ps = $pulse_odd
-print pulse_even_ps pulse_odd_ps bias_settle_ns loop_bias_kick_pct
+let ideal_pulse_even_ps = $pulse_even
+let ideal_pulse_odd_ps = $pulse_odd
+print ideal_pulse_even_ps ideal_pulse_odd_ps bias_settle_ns loop_bias_kick_pct
 .endc
 .end

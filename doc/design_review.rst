@@ -358,3 +358,84 @@ the extracted array unless the row says schematic; the README gives the sign-off
      - serious
      - No amplifier; the dump replica mirrors the converter's own current (row 28).
      - row dump_tracking
+
+Review of release 0.4
+---------------------
+
+Release 0.4 gained HD3 and HD2 at tt, but its repairs were tuned at tt and the rows that guarded
+them judged tt alone, on ideal tap edges. Release 0.4.1 takes the ratioed gate out of the timed
+path, judges the pulses at every corner behind real slices and gives the cells' feed its
+headroom. Figures are from ``signoff sim`` runs of the bench named; the pulse bench runs ten
+schematic slices with the wire loads of the extracted array, the array bench the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 31
+     - The tap gate's nand (one 0.6 um pmos against two 0.5 um nmos in series) was sized for
+       equal pulses at tt. On ss_cold a falling tap reached the pair's crossing 71.9 ps later
+       than a rising one, 56.1 ps of it in the nand, and the whole circuit read HD2 of
+       -44.9 dBc there.
+     - serious
+     - No ratioed gate in the timed path: the tap reaches the shaper through two inverters,
+       0.84/0.42 um and 2.94/1.47 um, and every gate toggles whatever the mask; ``sel`` turns
+       only the cell's source off. The gate's share of the pulse reads +2.0 and -2.8 ps at tt,
+       within 3 ps at ff_cold, sf and fs, and -11.1, -13.5 and -12.2 ps on ss_cold, ss_hot and
+       ff_hot, from the pair steering its charge later than a low crossing. Unmet there, with
+       three attempts (``doc/failures.md``).
+     - rows pulse_even and pulse_odd at every corner (pulse bench), on the pending list;
+       ``make skew`` for sf and fs
+   * - 32
+     - The pulse rows judged tt alone, from ideal 150 ps tap edges at vdd/2. That deck read
+       about twice the real line's error on ss_cold and left out the stage's own odd-tap skew.
+     - serious
+     - The pulse bench drives ten real slices from the receiver, biased by vcdl_bias at a vc
+       trimmed for T/64 a stage, each cell into its own source. A pulse is the cell's charge
+       over a period over its full current, less its tap's time read behind the gate's first
+       inverter. That inverter's threshold moves about 100 mV over the corners whatever its
+       ratio (DC sweep), 37 ps at the tap's slopes, so the bench prints it apart with the
+       receiver's and the line's shares, for the duty corrector that senses at the same place.
+       The ideal-edge figures stay in the cell_timing bench as a check of the gate alone.
+     - rows pulse_even and pulse_odd (pulse bench); the shares printed beside them
+   * - 33
+     - Every tap selected moved tap 32 by 4.07 ps on ff_hot against the sine mask, on the
+       drawn array only.
+     - moderate
+     - With the nand gone the change became a straight ramp along the line, every stage about
+       0.13 ps slower: the ``tri`` rail ran on metal 3 between ``vbn`` and ``vbp`` and coupled
+       33 fF into each, so the step of ``tri`` in the bench left the bias off for tens of ns.
+       The rail now runs beside ``vss`` with a ``vss`` line between it and ``vbn`` (1.7 fF and
+       0.6 fF left).
+     - row tap_change at every corner (array bench)
+   * - 34
+     - The cells' feed mirror left node fp at 0.164 V on ss_cold, so each cell carried 36.4 uA
+       where 42 were designed, and 10.6% less at 1.62 V than at 1.98 V.
+     - moderate
+     - The feed's pmos pair is 96/2 and 201.6/2 um and the cascode bias's pmos pair 16/1 um.
+       The cell loses 3.8% on ss_cold and 2.5% to 3.3% elsewhere (cell bench). Unmet on
+       ss_cold and ff_cold, with three attempts; a cascode in the feed is next.
+     - row feed_supply at every corner (cell bench), on the pending list
+   * - 4.1
+     - With every gate toggling whatever the mask, each unselected cell's pair couples about
+       0.9 fC an edge through its overlap into out and the opposite into outn, about -48 dBc
+       of HD3 after the pole and 5 mV of tone in off mode.
+     - serious
+     - Each output carries a 1 um dummy of the steering device with both ends on the output,
+       gated by the opposite phase, so an edge of the pair puts no net charge on it. An
+       unselected cell puts at most 0.007 fC on its output over half a period (pulse bench);
+       with the dummies gated by the same phase, 1.8 fC (planted fault).
+     - rows unselected_charge (pulse bench), off_fundamental and off_differential_fundamental
+       (array bench) at every corner; fault dummy_same_phase
+   * - 4.2
+     - A copy of a line stage as each gate's first stage would add about 3 fF to a tap of 16
+       to 19 fF and push the first span after reset on ss_cold over dll_start's 90%.
+     - serious
+     - The tap's only gate load stays one 0.84/0.42 um inverter, the same as the tap buffer's
+       input stage.
+     - rows dll_start, loop_floor_span, loop_gain

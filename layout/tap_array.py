@@ -14,7 +14,7 @@ NI_W, NI_L = 1.0, 0.15  # inverter nmos
 LOGIC_L = 0.15
 SEL_P_W, SEL_N_W = 0.84, 0.42  # static select and its inverter
 TAP_P_W, TAP_N_W = 0.84, 0.42  # first inverter, the tap's only load
-TAPD_P_W, TAPD_N_W = 1.68, 0.84  # second inverter, twice the first
+TAPD_P_W, TAPD_N_W = 2.94, 1.47  # second inverter, 3.5 times the first
 SHAPE_P_W, SHAPE_N_W = 1.0, 0.5  # first inverter of same
 PASS_P_W, PASS_N_W = 1.2, 0.6  # pass gate of inverse
 DRIVE_P_W, DRIVE_N_W = 1.6, 0.64  # output inverters
@@ -63,6 +63,10 @@ Y_PTAP = CELL_TOP + 0.505
 Y_N = Y_PTAP + 0.505 + NMOS_ROOM + 0.045  # top of the logic nmos
 Y_P = Y_N + 3.2  # bottom of the logic pmos
 L1, L2, LT, L4, L5 = Y_N + 0.495, Y_N + 1.05, Y_N + 1.6, Y_N + 2.15, Y_P - 0.495  # channel levels
+# The tri rail runs beside vss with a vss line between it and vbn: between vbn and vbp it
+# coupled 33 fF into each, and a change of tri moved the line's delay for tens of ns.
+Y_TRI = Y_PTAP + 1.2
+Y_TRI_SHIELD = Y_PTAP + 2.1
 P_TOP = Y_P + max(PS_FINGER, PI_W, BUF2_P_W, DRIVE_P_W)
 Y_NTAP = P_TOP + 0.505
 HEIGHT = Y_NTAP + 0.6
@@ -201,6 +205,8 @@ def rails(pen, end=False):
     for x in (3.0, 5.0):
         pen.via1(x, Y_PTAP)
         pen.via2(x, Y_PTAP)
+    pen.vline("met2", 3.0, Y_PTAP, Y_TRI_SHIELD, 0.2)
+    pen.via2(3.0, Y_TRI_SHIELD)
 
 
 # columns of the slice, from its left edge
@@ -408,7 +414,7 @@ def tap_gate(pen):
     pen.vline("met2", X_EN, 0, L2, 0.2)
 
     # The top cell places the via2 that joins tri to its rail, or tri and en to vss in the last slice.
-    for x, y in ((X_TRI, LT), (X_TRI, Y_PTAP), (X_EN, Y_PTAP)):
+    for x, y in ((X_TRI, Y_TRI), (X_TRI, Y_PTAP), (X_EN, Y_PTAP)):
         pen.at("met2", x, y, 0.28, 0.37)
 
 
@@ -560,7 +566,7 @@ def main(path):
     width = PITCH * (SLICES + 2)
 
     # rails along the array, fed from both ends
-    rails_at = {"vdd": (Y_NTAP, 0.8), "vbp": (L5, 0.4), "tri": (LT, 0.4), "vbn": (L1, 0.4),
+    rails_at = {"vdd": (Y_NTAP, 0.8), "vbp": (L5, 0.4), "tri": (Y_TRI, 0.4), "vbn": (L1, 0.4),
                 "vss": (Y_PTAP, 0.8), "vcas": (Y_VCAS, 0.4), "vbias": (Y_VBIAS, 0.4)}
     for name, (y, size) in rails_at.items():
         pen.hline("met3", 0, width, y, size)
@@ -571,10 +577,11 @@ def main(path):
         pen.box("met3", 0, strap[0], width, strap[1])
         label(layout, top, "met3", name, 0.5, sum(strap) / 2)
     pen.hline("met3", 0, width, Y_SHIELD, 0.4)
+    pen.hline("met3", 0, width, Y_TRI_SHIELD, 0.4)
 
     # tri and en to each slice; the last slice ties both to vss
     for k, x in enumerate(origins[:-1]):
-        pen.at("via2", x + X_TRI, LT, 0.2, 0.2)
+        pen.at("via2", x + X_TRI, Y_TRI, 0.2, 0.2)
         label(layout, top, "met2", f"en{k}", x + X_EN, 0.2)
     pen.at("via2", origins[-1] + X_TRI, Y_PTAP, 0.2, 0.2)
     pen.at("via2", origins[-1] + X_EN, Y_PTAP, 0.2, 0.2)

@@ -87,10 +87,22 @@ def write(path, names, data):
     return path
 
 
+def write_off(path, out_amplitude=0.0, outn_amplitude=0.0, phase=0.0, cycles=10, drop=()):
+    """Record with no cell selected: small tones on out and outn, outn shifted by `phase`."""
+    time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
+    omega = 2 * np.pi / PERIOD
+    waves = {"v(out)": VDD + out_amplitude * np.sin(omega * time),
+             "v(outn)": VDD + outn_amplitude * np.sin(omega * time + phase)}
+    names = ["time"] + [name for name in waves if name not in drop]
+    return write(path, names, np.column_stack([time] + [waves[name] for name in names[1:]]))
+
+
 def write_all(path, every=None, **options):
-    """Record with every tap selected, timed like the sine record unless `every` says otherwise."""
+    """Record with every tap selected, timed like the sine record unless `every` says otherwise;
+    a quiet off record goes beside it."""
     timing = {key: options[key] for key in ("span", "insertion", "shifts") if key in options}
     timing.update(every or {})
+    write_off(path.parent / "array_off.dat")
     return write(path, *build(cycles=ALL_CYCLES, every_tap=True, **timing))
 
 
@@ -363,3 +375,67 @@ def test_two_clock_columns_fail(tmp_path, capsys):
     assert code != 0
     assert "tap_error_ps" not in figures
     assert "clk0" in err
+
+
+# off record
+
+@pytest.mark.parametrize("out_amplitude, outn_amplitude, phase, single, pair", [
+    (0.4e-3, 0.0, 0.0, 0.4, 0.4),
+    (0.2e-3, 0.2e-3, np.pi, 0.2, 0.4),
+    (0.2e-3, 0.2e-3, 0.0, 0.2, 0.0),
+    (0.1e-3, 0.3e-3, np.pi, 0.1, 0.4),
+])
+def test_off_tone(tmp_path, capsys, out_amplitude, outn_amplitude, phase, single, pair):
+    path = write(tmp_path / "array.dat", *build())
+    write_all(tmp_path / "array_all.dat")
+    write_off(tmp_path / "array_off.dat", out_amplitude, outn_amplitude, phase)
+    code, figures, err = run(capsys, path)
+    assert code == 0, err
+    assert figures["off_fundamental_mv"] == pytest.approx(single, abs=1e-3)
+    assert figures["off_differential_fundamental_mv"] == pytest.approx(pair, abs=1e-3)
+
+
+def test_quiet_off_record(tmp_path, capsys):
+    code, figures, err = figures_of(tmp_path, capsys)
+    assert code == 0, err
+    assert figures["off_fundamental_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["off_differential_fundamental_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_off_record_by_name(tmp_path, capsys):
+    path = write(tmp_path / "array.dat", *build())
+    write_all(tmp_path / "array_all.dat")
+    other = write_off(tmp_path / "other.dat", 0.3e-3)
+    code, figures, err = run(capsys, "--off-file", other, path)
+    assert code == 0, err
+    assert figures["off_fundamental_mv"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_missing_off_record_fails(tmp_path, capsys):
+    path = write(tmp_path / "array.dat", *build())
+    write_all(tmp_path / "array_all.dat")
+    (tmp_path / "array_off.dat").unlink()
+    code, figures, err = run(capsys, path)
+    assert code != 0
+    assert figures == {}
+    assert "array_off.dat" in err
+
+
+@pytest.mark.parametrize("dropped", ["v(out)", "v(outn)"])
+def test_off_record_without_an_output_fails(tmp_path, capsys, dropped):
+    path = write(tmp_path / "array.dat", *build())
+    write_all(tmp_path / "array_all.dat")
+    write_off(tmp_path / "array_off.dat", 0.3e-3, drop=(dropped,))
+    code, figures, err = run(capsys, path)
+    assert code != 0
+    assert figures == {}
+    assert "off record" in err
+
+
+def test_short_off_record_fails(tmp_path, capsys):
+    path = write(tmp_path / "array.dat", *build())
+    write_all(tmp_path / "array_all.dat")
+    write_off(tmp_path / "array_off.dat", 0.3e-3, cycles=5)
+    code, figures, err = run(capsys, path)
+    assert code != 0
+    assert "shorter than 8 periods" in err

@@ -18,7 +18,7 @@ causes (design review, "Review of release 0.3") and adds `outn`. `doc/datasheet.
 
 ```
  clk --[clkrx]--clk0--[dummy]--[slice 0]--tap0--[slice 1]-- ... --[slice 31]--[slice 32]--tap32--[dummy]
-                          | stage, tap gate (own inverters, nand, shaper), unit cell, tap buffer |
+                          | stage, tap gate (two inverters, shaper), unit cell, tap buffer     |
    tap0 --[tap_buffer]--[ref_driver]--ref                  +---> out  <--[sum_load]-- vdd, 1 pF
   tap32 --[tap_buffer]--fb                                 +---> outn <--[sum_load]-- vdd, 1 pF
                     ref, fb --[pfd]-- up, dn --[charge_pump + 1 pF MIM]-- vc --[vcdl_bias]-- vbn, vbp, dump

@@ -290,3 +290,39 @@ d2e4277), against the 0.05% that the bench allows, so the bench failed there. Th
 starts from rest, and the loop's answer to its fast first edge dies out slowly on ff_hot.
 Fix: twenty start cycles. The bench then passed on ff_hot, with the model 1.41 dB from the
 transistors (one signoff sim run of the model bench at ff_hot, commit 9a01250).
+
+## Even and odd pulses apart over the corners without the nand
+With the nand gone, the tap reached the shaper through two inverters of 0.84/0.42 um and the
+pulses were judged against the tap's high or low time at vdd/2. Behind ten real slices driven
+from the receiver at a trimmed vc (pulse bench, schematic with the array's extracted wire loads)
+the gate's share read -25.8 ps (even) on ss_cold and -37.8 ps (odd) on ff_cold, against the
+10 ps rows. A DC sweep showed the cause: an inverter's threshold moves about 100 mV over the
+five corners whatever its ratio (0.84/0.42: -30 mV on ss_cold, +56 mV on ss_hot, -71 mV on
+ff_cold against vdd/2), and at the tap's 0.26 to 0.32 ps per mV that alone is 37 ps of spread.
+No sizing removes it.
+
+Attempt 2: the pulse is judged against the tap's time read behind the gate's first inverter,
+where the tap buffer of slice 0 already times the detector's edges and where the duty
+corrector of the next release is to sense, and the first inverter's threshold term is printed
+apart. With the second inverter at 1.68/0.84 um the gate's share read -19.1 ps on ss_cold and
+-18.0 ps on ss_hot (pulse bench). Sweeps of the shaper's first inverter and pass gate moved the
+cold and hot corners in opposite directions and were not kept.
+
+Attempt 3: the second inverter at 2.94/1.47 um keeps tapb fast, so its own threshold costs
+less. The share reads within 3 ps at tt and ff_cold, -11.1 ps on ss_cold, -13.5 ps on ss_hot
+and -12.2 ps on ff_hot (pulse bench, one signoff sim run a corner). What is left moves with
+temperature: the pair's charge is steered later than the on/onb crossing when the crossing is
+low (0.8 V after a rising tap against 1.2 to 1.4 V after a falling one), and that part grows
+when hot. The rows stay on the pending list with these three attempts.
+
+## Cells' current falls at 1.62 V
+The cells' feed mirror left node fp at 0.164 V on ss_cold (cell bench), so its nmos ran in
+triode and each cell lost 10.6% of its current at 1.62 V against 1.98 V (4.8% to 7.5% at the
+other corners). Attempt 1, a 24/1 um pmos diode and a 50.4/1 um mirror: 5.0% on ss_cold.
+Attempt 2, 48/2 and 100.8/2 um, and the cascode bias's pmos mirror at 16/1 um, whose own nmos
+had run short of headroom too (vcas fell 29 mV at 1.62 V): 4.3%. Attempt 3, 96/2 and
+201.6/2 um: 3.8% on ss_cold, 2.5% to 3.3% elsewhere. What is left is the channel-length
+modulation of the feed's nmos and pmos mirrors, whose drains follow the supply while their
+diodes' do not, and the cells' own reference diode moving 2.7 mV; a cascode in the feed is the
+next step. The feed row stays on the pending list with these three attempts. The wide diode
+slows the bias at start-up from 38 ns to 66 ns on ss_cold, inside bias_settle's 100 ns.
