@@ -14,7 +14,12 @@ SystemVerilog model, fed by block runs at each corner and compared with the tran
 the mismatch yield from 1000 model draws, and the controller `maksin_ctrl` computes the tap mask
 for each amplitude setting and goes through the kit's stock OpenROAD flow. Release 0.4 repairs
 the line's load, the steering pair, the bias, the pump's dump node and the detector at their
-causes (design review, "Review of release 0.3") and adds `outn`. `doc/datasheet.md` is the datasheet.
+causes (design review, "Review of release 0.3") and adds `outn`. Release 0.4.1 takes the ratioed
+nand out of the tap gate, so every tap reaches its cell's steering pair through two inverters
+and the crossing shaper whatever the mask, cancels the charge that the toggling pairs of
+unselected cells would put on the outputs, judges every cell's pulse at every corner behind real
+slices of the line, and gives the cells' feed headroom at 1.62 V (design review, "Review of
+release 0.4"). `doc/datasheet.md` is the datasheet; its tables are still release 0.3's.
 
 ```
  clk --[clkrx]--clk0--[dummy]--[slice 0]--tap0--[slice 1]-- ... --[slice 31]--[slice 32]--tap32--[dummy]

@@ -45,6 +45,27 @@ reading the taps at vdd/2, gave +1.61% at sf and -0.79% at fs.
 | pump (ps) | 25.1 | 17.2 | none |
 | vc at lock (V) | 0.711 | 0.746 | none |
 
+## Cell pulses at process skew (release 0.4.1)
+
+`make skew` also runs the pulse bench at sf and fs, 1.8 V and 27 C
+(`signoff sim benches/outside_ci.toml pulse --corner sf,fs`, commit 3055efa, schematic slices
+with the extracted array's wire loads). The gate's share holds there. The first inverter's
+threshold term, the time between the tap's high time at vdd/2 and the same time read behind
+that inverter, is 63.5 ps at sf and -51.3 ps at fs, because a threshold far from vdd/2 meets
+the tap's slow edges; the duty corrector of the next release senses behind the same inverter.
+
+| Figure (ps) | sf | fs | Row |
+|---|---|---|---|
+| gate's share, even cells (worst) | +2.4 | +3.9 | within 10 |
+| gate's share, odd cells (worst) | -3.5 | -4.6 | within 10 |
+| pulse less T/2, even (worst) | +62.0 | -52.2 | none |
+| pulse less T/2, odd (worst) | -49.4 | +14.2 | none |
+| receiver's share (clk0 high less T/2) | +11.1 | +0.3 | none |
+| line's share, even (worst) | -15.4 | -5.4 | none |
+| line's share, odd (worst) | +6.7 | -33.8 | none |
+| first inverter's threshold term, even | +63.5 | -51.3 | none |
+| unselected cell's charge (fC) | 0.0015 | 0.0021 | at most 0.05 |
+
 ## Setting steps with the split bias (release 0.4)
 
 `make controller-tone` on the release 0.4 circuit (extracted array, tt), the same run as the
