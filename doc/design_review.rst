@@ -417,10 +417,11 @@ schematic slices with the wire loads of the extracted array, the array bench the
      - The cells' feed mirror left node fp at 0.164 V on ss_cold, so each cell carried 36.4 uA
        where 42 were designed, and 10.6% less at 1.62 V than at 1.98 V.
      - moderate
-     - The feed's pmos pair is 96/2 and 201.6/2 um and the cascode bias's pmos pair 16/1 um.
-       The cell loses 3.8% on ss_cold and 2.5% to 3.3% elsewhere (cell bench). Unmet on
-       ss_cold and ff_cold, with three attempts; a cascode in the feed is next.
-     - row feed_supply at every corner (cell bench), on the pending list
+     - The feed's nmos has a cascode whose gate has a diode of its own (on the cells' vcas it
+       carried their switching to the pump's bias), its pmos pair is 32/1 and 67.2/1 um, and
+       the cascode bias's pmos pair 16/1 um. A cell loses 1.5% to 2.3% of its current at
+       1.62 V against 1.98 V (cell bench), and the bias settles in 46 to 58 ns.
+     - row feed_supply at every corner (cell bench); bias_settle and loop_bias_kick
    * - 4.1
      - With every gate toggling whatever the mask, each unselected cell's pair couples about
        0.9 fC an edge through its overlap into out and the opposite into outn, about -48 dBc

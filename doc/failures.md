@@ -241,6 +241,16 @@ bench still read 4.07 ps on ff_hot and 1.07 ps on ss_cold, against the 1 ps row:
 steps fall at single taps, about 0.1 to 0.4 ps each, so the selected gates still reach the line
 through two inverters there. The row is on the pending list; a third attempt is open.
 
+Attempt 3 (release 0.4.1): with the nand gone every gate toggles whatever the mask, and the
+array bench read 1.19 ps at tt and 4.12 ps on ff_hot, now a straight ramp along the line, every
+stage about 0.125 ps slower with every tap selected. A deck of the extracted array at the
+trimmed vc showed vbn 0.42 mV lower and vbp 0.25 mV higher 25 to 45 ns after `tri` rose: the
+tri rail ran on metal 3 between the vbn and vbp rails, 1.1 um from each, and the extraction gave
+33 fF and 32 fF of coupling, so the bench's step of tri was still settling on the diode-fed bias
+rails when the taps were timed. Fix: the tri rail runs beside vss with a vss line between it and
+vbn (1.7 fF and 0.6 fF left). The array bench then read 0.05 ps at tt, 0.06 ps on ss_cold and
+0.11 ps on ff_hot (one signoff sim run each, commit 3055efa's layout).
+
 ## Detector offset with a third stage on the ref side
 With the ref driver added, ref passed tap 0's fall through one more stage than fb passed tap
 32's rise, and the detector bench read +1.35% of T/2 at tt (+0.7% from that stage, the rest
@@ -323,6 +333,11 @@ Attempt 2, 48/2 and 100.8/2 um, and the cascode bias's pmos mirror at 16/1 um, w
 had run short of headroom too (vcas fell 29 mV at 1.62 V): 4.3%. Attempt 3, 96/2 and
 201.6/2 um: 3.8% on ss_cold, 2.5% to 3.3% elsewhere. What is left is the channel-length
 modulation of the feed's nmos and pmos mirrors, whose drains follow the supply while their
-diodes' do not, and the cells' own reference diode moving 2.7 mV; a cascode in the feed is the
-next step. The feed row stays on the pending list with these three attempts. The wide diode
-slows the bias at start-up from 38 ns to 66 ns on ss_cold, inside bias_settle's 100 ns.
+diodes' do not, and the cells' own reference diode moving 2.7 mV. The 96/2 um diode also
+slowed the bias at start-up to 87 ns on ss_hot, near bias_settle's 100 ns.
+Fix: a cascode on the feed's nmos. On the cells' vcas it met the row (1.6% on ss_cold) but
+carried the cells' switching to the pump's bias, 1.8% on ff_cold against loop_bias_kick's 1%,
+so its gate has a diode of its own, fed from the cascode bias's pmos mirror. With the cascode
+the pmos pair goes back to 32/1 and 67.2/1 um: a cell loses 1.5% to 2.3% at 1.62 V, the bias
+settles in 46 to 58 ns and the pump's bias moves at most 0.064% (cell and cell_timing benches,
+five corners).
