@@ -66,6 +66,37 @@ the tap's slow edges; the duty corrector of the next release senses behind the s
 | first inverter's threshold term, even | +63.5 | -51.3 | none |
 | unselected cell's charge (fC) | 0.0015 | 0.0021 | at most 0.05 |
 
+## Setting steps with the tap gate of release 0.4.1
+
+`make controller-tone` on commit 663dd7d (the tap gate without the nand, the shielded tri rail,
+the feed's wide pmos pair before its cascode of commit 023a54c; extracted array, tt), read as in
+the section below. Every gate now toggles whatever the mask, and the tri rail no longer couples
+into vbn and vbp, so triangle and off move the span no more than a step of N does.
+
+| Step | Span, last 4 cycles | Span, worst from the third cycle | Fundamental (mV) | HD2 (dBc) | HD3 (dBc) | Supply (mA) |
+|---|---|---|---|---|---|---|
+| N 17, while locking | +0.71% | | 237.4 | -54.5 | -54.9 | 1.514 |
+| N 9 | +0.71% | +0.72% | 126.9 | -68.9 | -51.4 | 1.183 |
+| N 10 | +0.70% | +0.75% | 137.8 | -51.8 | -54.4 | 1.225 |
+| N 11 | +0.71% | +0.72% | 134.1 | -46.7 | -50.3 | 1.267 |
+| N 12 | +0.71% | +0.74% | 162.2 | -57.0 | -53.6 | 1.308 |
+| N 13 | +0.75% | +0.76% | 180.5 | -58.0 | -55.1 | 1.349 |
+| N 14 | +0.68% | +0.74% | 174.6 | -53.5 | -66.0 | 1.391 |
+| N 15 | +0.72% | +0.72% | 205.9 | -62.8 | -57.9 | 1.433 |
+| N 16 | +0.72% | +0.75% | 201.0 | -66.1 | -57.4 | 1.474 |
+| N 17 | +0.71% | +0.72% | 237.7 | -54.5 | -54.8 | 1.516 |
+| N 18 | +0.68% | +0.73% | 236.5 | -58.9 | -68.1 | 1.557 |
+| N 19 | +0.70% | +0.70% | 255.1 | -55.4 | -61.6 | 1.598 |
+| triangle | +0.70% | +0.78% | 345.2 | -43.2 | -25.3 | 2.137 |
+| off | +0.68% | +0.70% | 0.207 | | | 0.809 |
+
+From its third cycle every step, triangle and off included, keeps the span within 0.8% of T/2,
+all of it the loop's own offset of about +0.7% that the duty corrector of the next release is
+to remove. Off mode leaves 0.21 mV of tone on out in the whole circuit. The supply is higher
+than in release 0.4 (1.52 mA against 1.37 mA at N = 17): the unselected cells' gates now
+toggle and each gate's second inverter is 3.5 times its first. How the 0.15 mA splits between
+the two was not measured.
+
 ## Setting steps with the split bias (release 0.4)
 
 `make controller-tone` on the release 0.4 circuit (extracted array, tt), the same run as the
