@@ -29,6 +29,10 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
+
+* Straight to gmin stepping: with the clock held the line's first Newton step met a singular
+* matrix on some mismatch draws (ff_cold), which ngspice survives but the bench counts as failed.
+option noopiter
 ac dec 50 1e6 1e11
 meas ac resistance find vm(out) at=1e6
 let corner = resistance/sqrt(2)
