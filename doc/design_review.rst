@@ -385,10 +385,12 @@ schematic slices with the wire loads of the extracted array, the array bench the
      - serious
      - No ratioed gate in the timed path: the tap reaches the shaper through two inverters,
        0.84/0.42 um and 2.94/1.47 um, and every gate toggles whatever the mask; ``sel`` turns
-       only the cell's source off. The gate's share of the pulse reads +2.0 and -2.8 ps at tt,
-       within 3 ps at ff_cold, sf and fs, and -11.1, -13.5 and -12.2 ps on ss_cold, ss_hot and
-       ff_hot, from the pair steering its charge later than a low crossing. Unmet there, with
-       three attempts (``doc/failures.md``).
+       only the cell's source off. In the sign-off run of commit 8c7d4dd the gate's share of
+       the pulse reads +2.1 and -2.9 ps at tt, within 2 ps at ff_cold, within 5 ps at sf and
+       fs (outside CI), and -10.9 ps (even) on ss_cold, -13.6 ps (odd) on ss_hot and +11.4 and
+       -12.3 ps on ff_hot, from the pair steering its charge later than a low crossing. Unmet
+       there, with three attempts (``doc/failures.md``). The whole circuit reads HD2 of
+       -52.0 dBc at worst (tone bench).
      - rows pulse_even and pulse_odd at every corner (pulse bench), on the pending list;
        ``make skew`` for sf and fs
    * - 32
@@ -402,6 +404,7 @@ schematic slices with the wire loads of the extracted array, the array bench the
        ratio (DC sweep), 37 ps at the tap's slopes, so the bench prints it apart with the
        receiver's and the line's shares, for the duty corrector that senses at the same place.
        The ideal-edge figures stay in the cell_timing bench as a check of the gate alone.
+       With the nand gone the model agrees with the transistors within 1 dB at every corner.
      - rows pulse_even and pulse_odd (pulse bench); the shares printed beside them
    * - 33
      - Every tap selected moved tap 32 by 4.07 ps on ff_hot against the sine mask, on the
@@ -411,7 +414,8 @@ schematic slices with the wire loads of the extracted array, the array bench the
        0.13 ps slower: the ``tri`` rail ran on metal 3 between ``vbn`` and ``vbp`` and coupled
        33 fF into each, so the step of ``tri`` in the bench left the bias off for tens of ns.
        The rail now runs beside ``vss`` with a ``vss`` line between it and ``vbn`` (1.7 fF and
-       0.6 fF left).
+       0.6 fF left), and the change reads 0.04 to 0.11 ps. Triangle and off now move the whole
+       circuit's span by no more than a step of N (``doc/runs.md``).
      - row tap_change at every corner (array bench)
    * - 34
      - The cells' feed mirror left node fp at 0.164 V on ss_cold, so each cell carried 36.4 uA

@@ -33,42 +33,40 @@ release 0.4"). `doc/datasheet.md` is the datasheet; its tables are still release
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit d2e4277 on cores 0 to 5
-of this machine (`signoff run` on `signoff/tap_array.toml` and `signoff/maksin.toml`), in
-ngspice 45. In the whole-circuit benches the array (delay line, tap gates, unit cells and tap
-buffers) is the netlist extracted from its layout, with capacitance only, and the other blocks
-(clock receiver, detector, charge pump, bias blocks and loads) are their schematics with
-estimated wire loads; signoff's own lines call such a run "on the schematic", because not every
-block is drawn. Typical is tt, 1.8 V, 27 C. The corners are ss at 1.62 V and ff at 1.98 V, each
-at -40 C and 125 C with the passives at the matching extreme. Worst figure over the five corners
-unless the row is at typical only.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 8c7d4dd on all 8 cores
+of this machine (`taskset -c 0-7`, empty HOME, nothing beside the clone; `signoff run` on
+`signoff/tap_array.toml` and `signoff/maksin.toml`), in ngspice 45. In the whole-circuit benches
+the array (delay line, tap gates, unit cells and tap buffers) is the netlist extracted from its
+layout, with capacitance only, and the other blocks (clock receiver, detector, charge pump, bias
+blocks and loads) are their schematics with estimated wire loads; signoff's own lines call such
+a run "on the schematic", because not every block is drawn. The pulse bench runs ten schematic
+slices with the wire loads of slice 16 of the extracted array. Typical is tt, 1.8 V, 27 C. The
+corners are ss at 1.62 V and ff at 1.98 V, each at -40 C and 125 C with the passives at the
+matching extreme. Worst figure over the five corners unless the row is at typical only.
 
-That run ended SIGNOFF OPEN on the array's configuration (tap_change on the pending list) and
-SIGNOFF FAIL on the top level's: the model bench's whole circuit on ff_hot had not settled (span
-drift 0.11% of T/2 against 0.05%, since given twenty start cycles in place of twelve, with which
-a later signoff sim run of the model bench on ff_hot passed at -1.41 dB), the model row missed on ss_hot, and the dump row's record of attempts was written in a
-form that signoff could not read (since moved to the pending list alone). Neither is
-signed off: only SIGNOFF PASS is. `signoff/pending` lists what is not met, with its figure.
+That run ended SIGNOFF PASS on the array's configuration and SIGNOFF OPEN on the top level's, with
+three rows on the pending list: pulse_even, pulse_odd and dump_tracking, each with three
+recorded attempts in `doc/failures.md`. Only SIGNOFF PASS is signed off, so this release is not.
 
 | Row | Limit | Value | Worst corner | From | Bench |
 |---|---|---|---|---|---|
-| DLL span error (span) | within 3% | +0.47% to +0.66% | ff_cold | extracted array | tone |
-| Lock time (lock_time) | at most 100 cycles | 27 to 61 cycles | ss_cold | extracted array | tone |
-| Start span (dll_start) | at most 90% of T/2 | 37.0% to 78.5% | ss_cold | extracted array | tone |
-| Span ripple (dll_ripple) | at most 1% | 0.024% | ss_hot | extracted array | tone |
-| Function at typical (function_typical, HD3) | at most -32 dBc | -54.3 dBc | tt | extracted array | tone |
-| Fundamental (amplitude) | 180 to 320 mV | 204.3 to 256.3 mV | ff_cold | extracted array | tone |
-| HD3 (hd3) | at most -32 dBc | -55.6 to -52.0 dBc | ff_cold | extracted array | tone |
-| HD2 (hd2) | at most -26 dBc | -63.8 to -44.9 dBc | ss_cold | extracted array | tone |
-| Supply current (supply_current) | at most 2.2 mA | 1.37 mA | tt | extracted array | tone |
-| HD3 stretch (hd3_typical_stretch) | at most -40 dBc | -54.3 dBc | tt | extracted array | tone |
-| HD2 stretch (hd2_typical_stretch) | at most -35 dBc | -63.8 dBc | tt | extracted array | tone |
-| Stage rise spread (stage_rise_mismatch, stretch) | sigma/mean at most 3% | 1.64% | tt, 1.62 V, 30 samples | extracted array | stage |
-| Stage fall spread (stage_fall_mismatch, stretch) | sigma/mean at most 3% | 3.34%, missed | tt, 1.62 V, 30 samples | extracted array | stage |
-| Cell current spread (cell_current_mismatch, stretch) | sigma/mean at most 1% | 0.69% | tt, 1.62 V, 30 samples | schematic | cell |
-| Array HD3 (array_hd3, array configuration) | at most -32 dBc | -59.1 to -56.6 dBc | ff_cold | extracted array | array |
-| HD3 yield (hd3_yield) | at least 99% of 1000 draws at -30 dBc | 100% | | model, sigmas from the extracted array | yield |
-| Model against transistors (model_hd3) | within 4 dB | -4.76 dB on ss_hot, missed; -2.8 to -1.4 dB at tt, ss_cold, ff_cold; no value on ff_hot | ss_hot | model and extracted array | model |
+| DLL span error (span) | within 3% | +0.26% to +0.80% | ff_cold | extracted array | tone |
+| Lock time (lock_time) | at most 100 cycles | 26 to 57 cycles | ss_cold, ss_hot | extracted array | tone |
+| Start span (dll_start) | at most 90% of T/2 | 35.7% to 75.7% | ss_cold | extracted array | tone |
+| Span ripple (dll_ripple) | at most 1% | 0.0003% | ss_hot | extracted array | tone |
+| Function at typical (function_typical, HD3) | at most -32 dBc | -55.2 dBc | tt | extracted array | tone |
+| Fundamental (amplitude) | 180 to 320 mV | 199.9 to 260.0 mV | ff_cold | extracted array | tone |
+| HD3 (hd3) | at most -32 dBc | -60.9 to -52.7 dBc | ff_cold | extracted array | tone |
+| HD2 (hd2) | at most -26 dBc | -57.7 to -52.0 dBc | ss_cold | extracted array | tone |
+| Supply current (supply_current) | at most 2.2 mA | 1.51 mA | tt | extracted array | tone |
+| HD3 stretch (hd3_typical_stretch) | at most -40 dBc | -55.2 dBc | tt | extracted array | tone |
+| HD2 stretch (hd2_typical_stretch) | at most -35 dBc | -54.7 dBc | tt | extracted array | tone |
+| Stage rise spread (stage_rise_mismatch, stretch) | sigma/mean at most 3% | 2.02% | tt, 1.62 V, 30 samples | extracted array | stage |
+| Stage fall spread (stage_fall_mismatch, stretch) | sigma/mean at most 3% | 3.46%, missed | tt, 1.62 V, 30 samples | extracted array | stage |
+| Cell current spread (cell_current_mismatch, stretch) | sigma/mean at most 1% | 0.76% | tt, 1.62 V, 30 samples | schematic | cell |
+| Array HD3 (array_hd3, array configuration) | at most -32 dBc | -67.1 to -61.7 dBc | ff_cold | extracted array | array |
+| HD3 yield (hd3_yield) | at least 99% of 1000 draws at -30 dBc | 100% in all ten samples | | model, sigmas from the extracted array | yield |
+| Model against transistors (model_hd3) | within 4 dB | -0.96 to +0.03 dB | ss_cold | model and extracted array | model |
 | Controller testbench (logic_bench) | 0 failures | 0 | | RTL and model, Verilator | logic |
 | Reset test (logic_reset) | 0 unknown bits | 0 | | RTL, Icarus | logic |
 | Routing (flow_violations) | 0 violations | 0 | | OpenROAD, sky130hd | flow |
@@ -79,106 +77,119 @@ The project's own rows, from the same run:
 
 | Row | Limit | Value | Worst corner | From | Bench |
 |---|---|---|---|---|---|
-| Floor span (loop_floor_span) | 130% to 280% of T/2 | 174.1% to 222.6% | ss_hot, ss_cold | extracted array | loop |
-| Loop gain at lock (loop_gain) | at most 0.5 | 0.10 to 0.43 | ff_cold | extracted array | loop |
-| vc at lock (loop_headroom) | at most 1.27 V | 0.66 V to 0.95 V | ss_cold | extracted array | loop |
-| Dump node against vc (dump_tracking) | within 10 mV | 13.9 to 68.5 mV, missed, pending | ss_cold | extracted array | loop |
+| Floor span (loop_floor_span) | 130% to 280% of T/2 | 168.0% to 214.8% | ss_hot, ss_cold | extracted array | loop |
+| Loop gain at lock (loop_gain) | at most 0.5 | 0.11 to 0.43 | ff_cold | extracted array | loop |
+| vc at lock (loop_headroom) | at most 1.27 V | 0.65 V to 0.93 V | ss_cold | extracted array | loop |
+| Dump node against vc (dump_tracking) | within 10 mV | 14.1 to 59.2 mV, missed, pending | ss_cold | extracted array | loop |
 | Pump up against down (pump_match) | within 10% | 3.2% to 4.7% | ss_hot | schematic | charge_pump |
-| Detector and pump offset (detector_offset) | within 0.5% of T/2 | -0.29% to +0.20% | ss_cold | schematic, array wire loads | detector |
-| Cell current lost at 0.45 V (cell_headroom) | at most 5% | 0.2% to 2.5% | ss_hot | schematic | cell |
-| Even and odd cell pulses (pulse_even, pulse_odd, tt) | within 10 ps of T/2 | -1.3 ps, +1.2 ps | tt | schematic | cell_timing |
-| Cells' bias settling (bias_settle) | at most 100 ns | 35.5 to 46.2 ns | ss_hot | schematic | cell_timing |
-| Pump bias kick on deselection (loop_bias_kick) | at most 1% | 0.017% to 0.13% | ss_hot | schematic | cell_timing |
-| Differential fundamental (differential_amplitude) | 360 to 640 mV | 407.9 to 512.3 mV | ff_cold | extracted array | tone |
-| Differential HD3 (differential_hd3) | at most -32 dBc | -57.7 to -53.5 dBc | ff_cold | extracted array | tone |
-| Differential HD2 (differential_hd2) | at most -26 dBc | -64.1 to -47.3 dBc | ss_cold | extracted array | tone |
-| Tap time change, sine mask against every tap (tap_change, array configuration) | at most 1 ps | 0.10 to 4.07 ps, missed on ff_hot and ss_cold, pending | ff_hot | extracted array | array |
+| Detector and pump offset (detector_offset) | within 0.5% of T/2 | -0.44% to +0.21% | ss_cold | schematic, array wire loads | detector |
+| Cell current lost at 0.45 V (cell_headroom) | at most 5% | 0.2% to 2.8% | ss_hot | schematic | cell |
+| Cell current at 1.62 V against 1.98 V (feed_supply) | within 3% | 1.5% to 2.3% | ss_cold | schematic | cell |
+| Gate's share of an even pulse (pulse_even) | within 10 ps | -10.9 to +11.4 ps, missed on ss_cold and ff_hot, pending | ff_hot | schematic slices, array wire loads | pulse |
+| Gate's share of an odd pulse (pulse_odd) | within 10 ps | -13.6 to +9.7 ps, missed on ss_hot and ff_hot, pending | ss_hot | schematic slices, array wire loads | pulse |
+| Unselected cell's charge over half a period (unselected_charge) | at most 0.05 fC | 0.0017 to 0.0072 fC | ss_hot | schematic slices, array wire loads | pulse |
+| Cells' bias settling (bias_settle) | at most 100 ns | 46.0 to 57.8 ns | ss_hot | schematic | cell_timing |
+| Pump bias kick on deselection (loop_bias_kick) | at most 1% | 0.021% to 0.064% | ss_hot | schematic | cell_timing |
+| Differential fundamental (differential_amplitude) | 360 to 640 mV | 399.4 to 520.3 mV | ff_cold | extracted array | tone |
+| Differential HD3 (differential_hd3) | at most -32 dBc | -60.3 to -52.7 dBc | ff_cold | extracted array | tone |
+| Differential HD2 (differential_hd2) | at most -26 dBc | -70.5 to -58.5 dBc | ss_hot | extracted array | tone |
+| Tap time change, sine mask against every tap (tap_change, array configuration) | at most 1 ps | 0.04 to 0.11 ps | ff_hot | extracted array | array |
+| Tone left on out with no cell selected (off_fundamental, array configuration) | at most 0.5 mV | 0.052 to 0.087 mV | ff_hot | extracted array | array |
+| Tone left on out - outn with no cell selected (off_differential_fundamental, array configuration) | at most 0.5 mV | 0.080 to 0.141 mV | ff_cold | extracted array | array |
 
-Against the aims of this release: HD3 reads -54.3 dBc at tt (aim -56) and -52.0 dBc at worst
-(aim -50), HD2 -44.9 dBc on ss_cold (aim -48), lock takes up to 61 cycles (aim 45), and the
-supply current is 1.37 mA at tt (aim 1.5). The misses are in `doc/failures.md` with one attempt
-each so far. The stage's fall spread misses its stretch row, as in release 0.3.
+The pulse rows take each cell's pulse as its charge over a period over its full current, less
+its tap's high time (even) or low time (odd) read behind the gate's first inverter. That
+inverter's threshold moves about 100 mV over the corners whatever its ratio, which on the tap's
+slow edges is worth up to 37 ps at the locked corners and 64 ps at sf; the pulse bench prints it
+apart, beside the receiver's and the line's shares and each pulse less T/2, because the duty
+corrector of the next release senses tap 0 behind the same inverter. What is left misses by up
+to 3.6 ps when hot and on ss_cold (design review, row 31). Against the aims of release 0.4, HD2
+now reads -52.0 dBc at worst (aim -48) and HD3 -55.2 dBc at tt (aim -56, the span still locks
+0.69% long there); the supply current rose from 1.37 mA to 1.51 mA at tt because every gate
+toggles. The stage's fall spread misses its stretch row, as in release 0.3.
 
-The array is 525 um by 39 um (20402 um2, `tap_array.area_um2` of the run) with 2602 fF of
-extracted wiring. It passes Magic's full DRC and the kit's KLayout deck, and netgen matches it
-to `cells/tap_array.sp`.
+The array is 476 um by 38.9 um (18497 um2, `tap_array.area_um2` of the run) with 2518 fF of
+extracted wiring. It passes Magic's full DRC and the kit's KLayout deck, and netgen matches its
+1103 devices and 44 ports to `cells/tap_array.sp`. Magic gives each overlap dummy's two shorted
+ends the whole output net's diffusion area, so the extracted out and outn carry about 29 um2 of
+junction more than is drawn; this adds a little capacitance to the outputs in every
+extracted run.
 
 The model bench measures the model's inputs at each corner with short decks (the extracted
 array's tap and gate times at its trimmed vc, one unit cell, the load, and the span error of a
 short locked loop of receiver, array, detector and pump), runs the model, and runs the whole
 circuit from the loop deck's lock state, failing unless its span drifts at most 0.05% of T/2
-over the 16 judged cycles. The yield bench reads the stage and cell spreads from one extracted
-array with its mismatch in each sample and draws 1000 model instances from them. Five planted
-faults, each a patch that CI applies to a copy, were all caught in that run: the degeneration resistor ten times
-short (loop_gain), the charge pump's up switch ten times wide (detector_offset), the pump's
-current mirrored from the cells' bias (loop_bias_kick), the tap index of the mask function one
-tap late (logic_bench), and odd slices drawn with the even slices' on/onb wiring (LVS of the
+over the 16 judged cycles. With the nand gone the model's HD3 agrees with the transistors within
+1 dB at every corner, where release 0.4 read 4.8 dB on ss_hot; the model still has no term for
+the pulses' remaining even and odd shares. The yield bench reads the stage and cell spreads from
+one extracted array with its mismatch in each sample and draws 1000 model instances from them.
+Six planted faults, each a patch that CI applies to a copy, were all caught in that run: the
+degeneration resistor ten times short (loop_gain), the charge pump's up switch ten times wide
+(detector_offset), the pump's current mirrored from the cells' bias (loop_bias_kick), the
+overlap dummies gated by the wrong phase (unselected_charge), the tap index of the mask function
+one tap late (logic_bench), and odd slices drawn with the even slices' on/onb wiring (LVS of the
 array).
 
 ![The drawn tap array, whole and its left end](doc/tap_array_layout.png)
 
 ## Using it
 
-On a fresh machine of this project's kind (Debian with ngspice 45, Magic, netgen, KLayout, the
+On a fresh machine of this project's kind (Debian with ngspice 45, Magic, netgen, KLayout,
+Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the
 sky130A PDK under `$PDK_ROOT` and `signoff` on the path):
 
 ```
-make tone     # the whole circuit at typical with the extracted array, 130 cycles
-make test     # what CI runs: the Python, RTL and model tests, the array's GDS, then signoff run on both configurations
+make tone     # the whole circuit at typical with the extracted array, 130 cycles, about 25 minutes
+make test     # what CI runs: the Python, RTL and model tests, the array's GDS, then signoff run on both configurations, 58 minutes on 8 cores
 ```
 
 `make gds` writes `build/gds/tap_array.gds` from `layout/tap_array.py`, and `make blocks` runs
-the stage, loop, cell, charge-pump and detector benches at typical. `make model-bin` builds the
-model's Verilator runner, which the model and yield benches call, and `make rtl-test`,
-`make model-test`, `make logic-bench` and `make flow` run the controller's and the model's own
-tests, the logic bench and the OpenROAD flow. `make crossings`, `make clock-stop`,
-`make triangle`, `make duty`, `make controller-tone` and `make records` (model records from the
-last sign-off run) are runs outside CI whose results are in `doc/runs.md`. Python packages
-(numpy, pytest, matplotlib, klayout) go into `build/venv`, which `make venv` creates and every
-target puts first on PATH.
+the stage, loop, cell, cell-timing, pulse, charge-pump and detector benches at typical.
+`make model-bin` builds the model's Verilator runner, which the model and yield benches call,
+and `make rtl-test`, `make model-test`, `make logic-bench` and `make flow` run the controller's
+and the model's own tests, the logic bench and the OpenROAD flow. `make crossings`,
+`make clock-stop`, `make triangle`, `make duty`, `make skew` (the detector and pulse benches at
+sf and fs), `make controller-tone` and `make records` (model records from the last sign-off run)
+are runs outside CI whose results are in `doc/runs.md`. Python packages (numpy, pytest,
+matplotlib, klayout) go into `build/venv`, which `make venv` creates and every target puts first
+on PATH.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and not part
-of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. In this
-release both configurations end SIGNOFF PASS. `signoff/pending`, which CI prints, lists what is
-not met yet, and it is empty.
+of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+`signoff/pending`, which CI prints, lists what is not met yet with its figure.
 
 CI (`.ci/run`) installs make, patch and python3-venv by apt where they are missing, creates
 `build/venv` with numpy, pytest, matplotlib and klayout from PyPI, checks that ngspice, signoff,
 Magic, netgen, KLayout, Verilator, Icarus, Yosys, OpenROAD, OpenROAD-flow-scripts and the PDK
-are present, and runs `make test`. CI is budgeted in processor time, because a later machine
-may have only 2 cores and CI has 120 minutes there too; the budget is 200 core-minutes. Release
-0.3 took 208 core-minutes (tone 97, model 46, yield 15, array 15, stage 14, loop 8, faults 11,
-the rest 7) and 108 minutes on 2 cores.
+are present, and runs `make test`. It prints its wall time and the processor time of everything
+it ran.
 
-The clean-clone run of this release named above ran on 6 cores (`taskset -c 0-5`, empty HOME,
-nothing beside the clone) while two single-core runs outside CI shared the machine's other two
-cores. Its tone runs took about 25 to 31 minutes each on one core, against 17 to 22 in release
-0.3, because each slice now has more devices and the runs shared the machine. The ledger below
-is the wall time of each bench's run folders in that run, which overstates processor time on a
-loaded machine:
+The clean-clone run named above took 58 minutes of wall time on 8 cores and 323
+processor-minutes. The ledger below is the wall time of each bench's run folders in that run;
+with no more runs than cores at most times, it is close to each bench's processor time:
 
 | Bench | Runs | Minutes (sum of run folders' wall time) |
 |---|---|---|
-| tone | 5 | 143.3 |
-| model | 5 | 57.8 |
-| array | 5 | 32.2 |
-| yield | 10 | 23.8 |
-| stage | 30 | 23.4 |
-| loop | 5 | 11.6 |
-| detector | 5 | 2.1 |
-| flow | 1 | 1.4 |
-| cell_timing | 5 | 0.9 |
-| cell, charge_pump, logic | 41 | 0.5 |
-| sum | | 297 |
+| tone | 5 | 130.3 |
+| model | 5 | 64.7 |
+| array | 5 | 30.3 |
+| yield | 10 | 27.3 |
+| stage | 30 | 20.6 |
+| loop | 5 | 12.0 |
+| pulse | 5 | 6.4 |
+| detector | 5 | 3.0 |
+| flow | 1 | 1.8 |
+| cell_timing | 5 | 1.5 |
+| cell, charge_pump, logic | 41 | 0.7 |
+| sum | | 298.6 |
 
-The faults' reruns (678 s of wall time in the top level's configuration) and the tests come on
-top. The run stopped at the failed configuration, so `.ci/run` printed no processor-time total.
+The faults' reruns (592 s of wall time in the top level's configuration, 8 s in the array's),
+the builds and the tests come on top.
 
-A run under `taskset -c 0,1` was started on an earlier commit (075fcee) and stopped by hand
-once the 6-core run of that commit had failed in the array configuration; none was made on a
-later commit, so the 2-core time of this release is not measured. By the measured tone runs alone (five at 25 minutes or more) the
-release does not fit 200 core-minutes, and the savings planned (the model bench's shorter
-whole-circuit run) were taken back on ff_hot, where its span had not settled.
+No run under `taskset -c 0,1` was made for this release. At 323 processor-minutes the work
+cannot finish on 2 cores within CI's 120 minutes (the five tone runs alone take three rounds of
+about 23 minutes); the tone runs, the model bench and the stage and yield benches hold it up.
+CI is planned as a 2-core schedule from the next release on.
 
 ## Pins
 

@@ -323,7 +323,10 @@ less. The share reads within 3 ps at tt and ff_cold, -11.1 ps on ss_cold, -13.5 
 and -12.2 ps on ff_hot (pulse bench, one signoff sim run a corner). What is left moves with
 temperature: the pair's charge is steered later than the on/onb crossing when the crossing is
 low (0.8 V after a rising tap against 1.2 to 1.4 V after a falling one), and that part grows
-when hot. The rows stay on the pending list with these three attempts.
+when hot. A stronger first inverter in the shaper (1.6 um pmos) brought the crossings level and
+ss_hot to -11.9 ps, but pushed ss_cold to -31 ps. The sign-off run of commit 8c7d4dd, after the
+feed's cascode, reads -10.9 ps on ss_cold, -13.6 ps on ss_hot and +11.4 and -12.3 ps on ff_hot.
+The rows stay on the pending list with these three attempts.
 
 ## Cells' current falls at 1.62 V
 The cells' feed mirror left node fp at 0.164 V on ss_cold (cell bench), so its nmos ran in
@@ -341,3 +344,12 @@ so its gate has a diode of its own, fed from the cascode bias's pmos mirror. Wit
 the pmos pair goes back to 32/1 and 67.2/1 um: a cell loses 1.5% to 2.3% at 1.62 V, the bias
 settles in 46 to 58 ns and the pump's bias moves at most 0.064% (cell and cell_timing benches,
 five corners).
+
+## Load deck stopped on a mismatch draw
+In the first clean-clone run of release 0.4.1 the yield bench failed on one of its ten runs
+(ff_cold, sample 1): the load deck printed "singular matrix: check node fb" from the first
+Newton step of its operating point, with the clock held and the line still. ngspice went on to
+a good answer (676 ohm, as without the warning), but the bench counts any such line as a
+failed run. A node set on fb only moved the warning to another node of the line.
+Fix: the deck goes straight to gmin stepping (`option noopiter`), which gives the same load
+with no warning on that draw.
