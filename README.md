@@ -43,7 +43,8 @@ a run "on the schematic", because not every block is drawn. The pulse bench runs
 slices with the wire loads of slice 16 of the extracted array. Typical is tt, 1.8 V, 27 C. The
 corners are ss at 1.62 V and ff at 1.98 V, each at -40 C and 125 C with the passives at the
 matching extreme. Worst figure over the five corners unless the row is at typical only. Later
-commits change only documents and the wording of the pending list.
+commits change only documents, one comment in `cells/tap_gate.sp` and the wording of the pending
+list.
 
 That run ended SIGNOFF PASS on the array's configuration and SIGNOFF OPEN on the top level's, with
 three rows on the pending list: pulse_even, pulse_odd and dump_tracking, each with three
