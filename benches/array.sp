@@ -5,7 +5,12 @@ Maksin tap array alone, its line trimmed to a span of T/2
 .include ../cells/sum_load.sp
 
 * 100 MHz clock through 50 ohm
-.param vcx=1.0 trix=0 enx=1
+.param trix=0 enx=1
+
+* first guess of vc at each locked corner, from the trims of release 0.4.1; the control block
+* sets tempx to the run's temperature
+.param tempx=27
+.param vcx={tempx < 0 ? (vdd < 1.7 ? 0.9286 : 0.7580) : (tempx > 100 ? (vdd < 1.7 ? 0.7976 : 0.6549) : 0.7552)}
 vsupply vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
 iref refsupply iref 20u
@@ -33,53 +38,72 @@ vicp vdd icp 0
 cref ref 0 5f
 cfb fb 0 5f
 
-.save v(clk0) v(xarray.tap0) v(xarray.tap1) v(xarray.tap2) v(xarray.tap3) v(xarray.tap4) v(xarray.tap5) v(xarray.tap6) v(xarray.tap7) v(xarray.tap8) v(xarray.tap9) v(xarray.tap10) v(xarray.tap11) v(xarray.tap12) v(xarray.tap13) v(xarray.tap14) v(xarray.tap15) v(xarray.tap16) v(xarray.tap17) v(xarray.tap18) v(xarray.tap19) v(xarray.tap20) v(xarray.tap21) v(xarray.tap22) v(xarray.tap23) v(xarray.tap24) v(xarray.tap25) v(xarray.tap26) v(xarray.tap27) v(xarray.tap28) v(xarray.tap29) v(xarray.tap30) v(xarray.tap31) v(xarray.tap32) v(out) v(xarray.xs5.on) v(xarray.xs7.on) v(xarray.xs8.on) v(xarray.xs10.on) v(xarray.xs11.on) v(xarray.xs12.on) v(xarray.xs14.on) v(xarray.xs15.on) v(xarray.xs16.on) v(xarray.xs17.on) v(xarray.xs18.on) v(xarray.xs20.on) v(xarray.xs21.on) v(xarray.xs22.on) v(xarray.xs24.on) v(xarray.xs25.on) v(xarray.xs27.on) v(vdd) i(vicp) v(outn)
+.save v(clk0) v(xarray.tap0) v(xarray.tap1) v(xarray.tap2) v(xarray.tap3) v(xarray.tap4) v(xarray.tap5) v(xarray.tap6) v(xarray.tap7) v(xarray.tap8) v(xarray.tap9) v(xarray.tap10) v(xarray.tap11) v(xarray.tap12) v(xarray.tap13) v(xarray.tap14) v(xarray.tap15) v(xarray.tap16) v(xarray.tap17) v(xarray.tap18) v(xarray.tap19) v(xarray.tap20) v(xarray.tap21) v(xarray.tap22) v(xarray.tap23) v(xarray.tap24) v(xarray.tap25) v(xarray.tap26) v(xarray.tap27) v(xarray.tap28) v(xarray.tap29) v(xarray.tap30) v(xarray.tap31) v(xarray.tap32) v(out) v(xarray.xs5.on) v(xarray.xs7.on) v(xarray.xs8.on) v(xarray.xs10.on) v(xarray.xs11.on) v(xarray.xs12.on) v(xarray.xs14.on) v(xarray.xs15.on) v(xarray.xs16.on) v(xarray.xs17.on) v(xarray.xs18.on) v(xarray.xs20.on) v(xarray.xs21.on) v(xarray.xs22.on) v(xarray.xs24.on) v(xarray.xs25.on) v(xarray.xs27.on) v(vdd) i(vicp) v(outn) v(vc)
 .tran 20p 30.4n 0 20p
 .control
 
-* secant search of vc for a span of 5 ns in the third cycle, on the line's speed (1/span),
-* which is close to linear in vc. A single edge after a long pause reads about 1% shorter
-* than the running line, so the trim runs at 100 MHz. Results are carried in shell
-* variables, which outlive each run's plot.
-set va = 1.0
-set vb = 0.8
-alterparam vcx = $va
-reset
-run
-meas tran supply find v(vdd) at=1n
-let half = supply/2
-set threshold = "$&half"
-set vtop = "$&supply"
-meas tran t0 when v(xarray.tap0)=$threshold rise=3
-let t32 = t0 + 9e-9
-meas tran t32 when v(xarray.tap32)=$threshold rise=1 from=$&t0
-let speed = 1/(t32 - t0)
-set sa = "$&speed"
-foreach pass 1 2 3
-  alterparam vcx = $vb
-  reset
-  run
-  meas tran t0 when v(xarray.tap0)=$threshold rise=3
-  let t32 = t0 + 9e-9
-  meas tran t32 when v(xarray.tap32)=$threshold rise=1 from=$&t0
-  let speed = 1/(t32 - t0)
-  set sb = "$&speed"
-  let next = $vb + (2e8 - $sb)*($vb - $va)/($sb - $sa)
-  if next < 0.3
-    let next = 0.3
-  end
-  if next > $vtop
-    let next = $vtop
-  end
-  set va = $vb
-  set sa = $sb
-  set vb = "$&next"
-end
+* Secant search of vc for a span of 5 ns in the third cycle, on the line's speed (1/span),
+* which is close to linear in vc. It starts at the corner's first guess and stops at the first
+* run within 0.01% of T/2, after six runs at most. A single edge after a long pause reads
+* about 1% shorter than the running line, so the trim runs at 100 MHz. Results are carried in
+* shell variables, which outlive each run's plot.
+alterparam tempx = $temp
+set converged = 0
+set runs = 0
+foreach pass 1 2 3 4 5 6
+  if $converged = 0
+    reset
+    run
+    if $pass = 1
+      meas tran supply find v(vdd) at=1n
+      meas tran guess find v(vc) at=1n
+      let half = supply/2
+      set threshold = "$&half"
+      set vtop = "$&supply"
+      set vb = "$&guess"
+    end
+    meas tran t0 when v(xarray.tap0)=$threshold rise=3
+    let t32 = t0 + 9e-9
+    meas tran t32 when v(xarray.tap32)=$threshold rise=1 from=$&t0
+    let speed = 1/(t32 - t0)
+    let residual = (2e8/speed - 1)*100
+    set sb = "$&speed"
+    set residual = "$&residual"
+    set runs = $pass
+    if abs(residual) < 0.01
+      set converged = 1
+    else
 
-* 20 cycles at 100 MHz with vc held at the trim
+      * the second point steps 20 mV toward the target; later ones follow the secant
+      if $pass = 1
+        let next = $vb - 0.02
+        if speed < 2e8
+          let next = $vb + 0.02
+        end
+      else
+        let next = $vb + (2e8 - $sb)*($vb - $va)/($sb - $sa)
+      end
+      if next < 0.3
+        let next = 0.3
+      end
+      if next > $vtop
+        let next = $vtop
+      end
+      set va = $vb
+      set sa = $sb
+      set vb = "$&next"
+      alterparam vcx = $vb
+    end
+  end
+end
+let trim_runs = $runs
+let trim_residual_pct = $residual
+print trim_runs trim_residual_pct
+
+* 12 cycles at 100 MHz with vc held at the trim; the span settles within five
 alterparam vcx = $vb
 reset
-tran 20p 200.4n 0 20p
+tran 20p 120.4n 0 20p
 let vc_trim_v = $vb
 print vc_trim_v
 set wr_singlescale
@@ -101,11 +125,11 @@ print loop_bias_kick_pct
 wrdata array_all.dat v(clk0) v(xarray.tap0) v(xarray.tap1) v(xarray.tap2) v(xarray.tap3) v(xarray.tap4) v(xarray.tap5) v(xarray.tap6) v(xarray.tap7) v(xarray.tap8) v(xarray.tap9) v(xarray.tap10) v(xarray.tap11) v(xarray.tap12) v(xarray.tap13) v(xarray.tap14) v(xarray.tap15) v(xarray.tap16) v(xarray.tap17) v(xarray.tap18) v(xarray.tap19) v(xarray.tap20) v(xarray.tap21) v(xarray.tap22) v(xarray.tap23) v(xarray.tap24) v(xarray.tap25) v(xarray.tap26) v(xarray.tap27) v(xarray.tap28) v(xarray.tap29) v(xarray.tap30) v(xarray.tap31) v(xarray.tap32)
 
 * Off: no cell selected, every gate still toggling. Whatever tone is left on out and outn
-* comes through the pairs' overlap and the wiring, the last 8 of 12 cycles.
+* comes through the pairs' overlap and the wiring, the last 4 of 8 cycles.
 alterparam trix = 0
 alterparam enx = 0
 reset
-tran 20p 120.4n 40n 20p
+tran 20p 80.4n 40n 20p
 wrdata array_off.dat v(out) v(outn)
 .endc
 .end

@@ -59,37 +59,59 @@ meas tran t32 when v(xarray.tap32)=$threshold rise=1
 let span = t32 - t0
 set span_lower = "$&span"
 
-* secant search of vc for a span of 5 ns on the line's speed (1/span), which is close to
-* linear in vc
-set va = 1.0
-set vb = 0.8
-alterparam vcx = $va
-reset
-tran 20p 16.2n 0 20p
-meas tran t0 when v(xarray.tap0)=$threshold rise=1
-let t32 = t0 + 15e-9
-meas tran t32 when v(xarray.tap32)=$threshold rise=1
-let speed = 1/(t32 - t0)
-set sa = "$&speed"
-foreach pass 1 2 3
-  alterparam vcx = $vb
-  reset
-  tran 20p 16.2n 0 20p
-  meas tran t0 when v(xarray.tap0)=$threshold rise=1
-  let t32 = t0 + 15e-9
-  meas tran t32 when v(xarray.tap32)=$threshold rise=1
-  let speed = 1/(t32 - t0)
-  set sb = "$&speed"
-  let next = $vb + (2e8 - $sb)*($vb - $va)/($sb - $sa)
-  if next < 0.3
-    let next = 0.3
+* Secant search of vc for a span of 5 ns on the line's speed (1/span), which is close to
+* linear in vc. It starts at the vc that the trim found at this corner in release 0.4.1 and
+* stops at the first run within 0.01% of T/2, after six runs at most.
+let guess = 0.7528
+if $vtop < 1.7
+  let guess = 0.7956
+  if $temp < 0
+    let guess = 0.9271
   end
-  if next > $vtop
-    let next = $vtop
+end
+if $vtop > 1.9
+  let guess = 0.6513
+  if $temp < 0
+    let guess = 0.7553
   end
-  set va = $vb
-  set sa = $sb
-  set vb = "$&next"
+end
+set vb = "$&guess"
+set converged = 0
+foreach pass 1 2 3 4 5 6
+  if $converged = 0
+    alterparam vcx = $vb
+    reset
+    tran 20p 16.2n 0 20p
+    meas tran t0 when v(xarray.tap0)=$threshold rise=1
+    let t32 = t0 + 15e-9
+    meas tran t32 when v(xarray.tap32)=$threshold rise=1
+    let speed = 1/(t32 - t0)
+    let residual = (2e8/speed - 1)*100
+    set sb = "$&speed"
+    if abs(residual) < 0.01
+      set converged = 1
+    else
+
+      * the second point steps 20 mV toward the target; later ones follow the secant
+      if $pass = 1
+        let next = $vb - 0.02
+        if speed < 2e8
+          let next = $vb + 0.02
+        end
+      else
+        let next = $vb + (2e8 - $sb)*($vb - $va)/($sb - $sa)
+      end
+      if next < 0.3
+        let next = 0.3
+      end
+      if next > $vtop
+        let next = $vtop
+      end
+      set va = $vb
+      set sa = $sb
+      set vb = "$&next"
+    end
+  end
 end
 set vlock = $vb
 

@@ -274,6 +274,16 @@ was off by 160 mV and more, from the length mismatch. A cascode that holds the m
 at vbp needs a second diode in the starving path, which takes the converter's headroom.
 Fix: none yet; the row stays on the pending list with these three attempts.
 
+The review of release 0.4 measured the replica's range on ss_cold: dump - vc is -35 mV at
+vc = 0.90 V, -43 mV at 0.95 V and -103 mV at 1.10 V. Below vc = 0.55 V dump stays at 0.52 V,
+because the converter is then off, the replica's floor device takes the whole mirrored
+current, and dump rests near the threshold of the replica's diode. Above
+vc = 1.4 V dump stays at 1.03 V, because the pmos mirror into the replica runs out of
+headroom at 1.62 V once the converter's current pulls vbp low. Both ends lie outside the
+range where the loop locks (vc at lock 0.65 V to 0.93 V over the corners in the clean-clone
+run of 8c7d4dd), and the dump node only has to hold the idle pump's drains near vc there; the
+row judges lock plus and minus 0.1 V (14.1 mV to 59.2 mV in that run, against 10 mV).
+
 ## HD3 at tt short of -56 dBc
 The whole circuit with the redrawn array read HD3 of -54.3 dBc at tt (tone bench, one signoff
 sim run), against an aim of -56 dBc, with the span locked 0.57% long. The array alone, trimmed

@@ -2,8 +2,10 @@
 
 These runs are longer than CI allows or judge behaviour that no row of the specification
 covers. Each was run once with the command named, and its result is written down whether it
-passed or not. Unless a section says otherwise, the whole circuit and the block benches use the
-extracted array of this release with the other blocks on the schematic.
+passed or not. Each section names the release whose circuit it ran. The whole circuit and the
+block benches use the extracted array of that release with the other blocks on the schematic,
+unless the section says otherwise. A section of an older release stays until its run is
+repeated on a newer circuit.
 
 ## Time step of the tone bench
 
@@ -18,10 +20,10 @@ less than 0.5 dB.
 | same | 12.5 ps | 1626 s | -0.74% | -58.2 | -44.7 |
 | schematic array with the inverter nmos at 1/0.3 um | 25 ps | 1127 s | -1.29% | -59.2 | -43.8 |
 | same | 12.5 ps | 2122 s | -0.96% | -59.7 | -43.8 |
-| extracted array, this release | 25 ps | about 2100 s | -0.084% | -51.7 | -41.9 |
+| extracted array, release 0.3 | 25 ps | about 2100 s | -0.084% | -51.7 | -41.9 |
 | same | 12.5 ps | about 4100 s | -0.080% | -51.8 | -42.3 |
 
-On the circuit of this release, with the extracted array, halving 25 ps moved the span by
+On the circuit of release 0.3, with the extracted array, halving 25 ps moved the span by
 0.004% and HD3 by 0.1 dB, within the aim, so the tone bench runs at 25 ps. The 25 ps run is the
 sign-off run's ss_cold tone, and the 12.5 ps run is the same deck with the step halved
 (`signoff sim signoff/maksin.toml tone --corner ss_cold`, step edited in a copy). On the second
@@ -30,7 +32,7 @@ the circuit, not to the step alone. Wall times are from a shared machine with 4 
 cores. A 50 ps step read the span about 0.8% shorter than 25 ps, which is why the first
 release's CI figure sat near the limit.
 
-## Detector at process skew
+## Detector at process skew (release 0.4)
 
 `make skew` runs the detector bench at sf and fs, 1.8 V and 27 C, where nmos and pmos move
 apart (`signoff sim benches/outside_ci.toml detector --corner sf,fs`, release 0.4 circuit). The
@@ -127,7 +129,7 @@ of about +0.7%. Triangle and off still move it by 1.5% and 2.7% at the third cyc
 1% aimed at; the supply current changes most there (2.05 mA in triangle, 0.59 mA off, against
 1.37 mA at N = 17), and the cause is not yet found.
 
-## Array with resistance extracted
+## Array with resistance extracted (release 0.4)
 
 `make array-rc` runs the array bench and a bench of the unit currents (one cell selected at a
 time, the line at rest) on the array extracted with capacitance only and then with resistance
@@ -138,9 +140,9 @@ as well, at tt (release 0.4 layout, rails with ports at both ends).
 | mean unit current | 39.86 uA | 39.93 uA |
 | unit current spread, sigma | 0.00% | 0.59% |
 | unit current range | 0.00% | 1.98% |
-| array HD3, HD2 | -58.3 dBc, -63.5 dBc | the transient did not finish in this release's session |
+| array HD3, HD2 | -58.3 dBc, -63.5 dBc | the transient did not finish in the session of release 0.4 |
 
-## Crossings of the ranges
+## Crossings of the ranges (release 0.3)
 
 `make crossings` runs the stage, loop, cell, charge-pump and detector benches, without
 mismatch, at four corners that the locked ones leave out: slow and cold at 1.98 V, fast and hot
@@ -166,14 +168,14 @@ tap. That asymmetry alternates from tap to tap and makes HD2 only. The stage ben
 trim left the span 2.7% off at ff_hot and 1.62 V, and its delays are scaled to T/2, so the
 figures hold. The run used `signoff sim benches/outside_ci.toml ... --samples 0` (no mismatch).
 
-## Clock stopped and restarted without rst
+## Clock stopped and restarted without rst (release 0.3)
 
 `make clock-stop` runs the whole circuit for 1.9 us. The loop locks, the clock is held high from
 602 ns to 802 ns (20 cycles), runs again, is held low from 1207 ns to 1407 ns, and runs again.
 rst is not asserted after power-up. A relock on 3T/2 would read as a span of 50%, because the
 tap 32 edge that follows a tap 0 edge would then belong to the cycle before.
 
-The run was made on this release's circuit (extracted array, KLU solver, 50 ps step) at tt,
+The run was made on the circuit of release 0.3 (extracted array, KLU solver, 50 ps step) at tt,
 ss_cold and ss_hot with `make clock-stop`:
 
 | When | tt | ss_cold | ss_hot |
@@ -197,7 +199,7 @@ this run needs. The first release's run at tt on the schematic had read 140% ten
 the high stop; the extracted line's floor span is longer (162% to 207% of T/2 in the loop
 bench).
 
-## Triangle mode
+## Triangle mode (release 0.3)
 
 `make triangle` runs the tone bench with `tri` high, so all 32 cells switch. signoff sim then
 reports HD3 as missed, because the rows judge a sine, which is expected.
@@ -224,7 +226,7 @@ The figure was drawn by `tools/plot_tone.py` from the tone bench's record at tt 
 run and the triangle run at tt above (extracted array). Its span trace pairs each tap 0 edge
 with the next tap 32 edge, so its first two points, during the supply ramp, are not spans.
 
-## Clock duty
+## Clock duty (release 0.3)
 
 `make duty` runs the tone bench at tt with a 48% and a 52% clock (extracted array, KLU solver,
 25 ps step). The loop locks the span to tap 0's high time, so the span follows the duty.
@@ -243,10 +245,10 @@ The model column comes from `make records` on the model bench's parameters at tt
 duty and the span moved by the clock's duty. The model has no term for the steering pair's
 unequal pulse lengths, which is why its HD2 at 50% reads 12 dB below the transistors'.
 
-## Model records
+## Model records (release 0.3)
 
 `make records` runs the real-number model (`model/maksin_model.sv`, built by Verilator) on the
-parameters that the model bench measured at each corner in the sign-off run named in the README (the extracted array's
+parameters that the model bench measured at each corner in the sign-off run of release 0.3 (the extracted array's
 tap and cell edges at its trim, the unit cell, the load, and the span error of the short locked
 loop), and changes one input at a time. The model agrees with the transistors within 0.8 dB on
 HD3 at every corner (row model_hd3), and it has no term for the steering pair's unequal pulse
@@ -345,7 +347,7 @@ outside that window lets some cells switch in mid-pulse in the one cycle where t
 changes. The flow's constraints do not hold the controller's clock-to-output delay to that
 window.
 
-## Jitter estimate
+## Jitter estimate (release 0.3)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter
 of the tone is an estimate from small-signal `.noise` runs at operating points
