@@ -1,9 +1,10 @@
 // The controller selects which unit cells of Maksin take part in the tone. Every rising edge of
 // the tone clock samples the amplitude setting N, the mode and the raw mask and decodes them
-// straight into the registers that drive en and triangle, so the analog pins change only just
-// after a rising edge and never glitch. The mode is 0 for off, 1 for sine, 2 for triangle (en low,
-// triangle high) and 3 for the raw mask. Reset, the off mode and any N outside 9 to 19 in sine
-// mode turn every cell off (en and triangle low, out at vdd).
+// straight into the registers that drive en, triangle and the array's selects, so the analog pins
+// change only just after a rising edge and never glitch. The mode is 0 for off, 1 for sine, 2 for
+// triangle (en low, triangle high) and 3 for the raw mask. Each select is its en bit or triangle,
+// decoded before the register rather than gated after it. Reset, the off mode and any N outside
+// 9 to 19 in sine mode turn every cell off (en, triangle and sel low, out at vdd).
 
 module maksin_ctrl
   import maksin_pkg::*;
@@ -14,7 +15,8 @@ module maksin_ctrl
   input  logic [1:0]        mode,
   input  logic [TAPS-1:0]   raw_mask,
   output logic [TAPS-1:0]   en,
-  output logic              triangle
+  output logic              triangle,
+  output logic [TAPS-1:0]   sel
 );
 
   logic [TAPS-1:0] sine_masks [MIN_STEPS:MAX_STEPS];
@@ -47,9 +49,11 @@ module maksin_ctrl
     if (rst) begin
       en <= '0;
       triangle <= 1'b0;
+      sel <= '0;
     end else begin
       en <= next_en;
       triangle <= next_triangle;
+      sel <= next_en | {TAPS{next_triangle}};
     end
   end
 

@@ -26,6 +26,7 @@ module logic_tb;
   logic [31:0] raw_mask;
   logic [31:0] en;
   logic        triangle;
+  logic [31:0] sel;
   real         out;
 
   int          failures;
@@ -35,7 +36,7 @@ module logic_tb;
   time         last_reset_change;
 
   maksin_ctrl controller (
-    .clk, .rst, .steps, .mode, .raw_mask, .en, .triangle
+    .clk, .rst, .steps, .mode, .raw_mask, .en, .triangle, .sel
   );
 
   maksin_model model (
@@ -118,12 +119,15 @@ module logic_tb;
     if ({triangle, en} !== expected)
       fail($sformatf("en %h triangle %b, expected en %h triangle %b",
                      en, triangle, expected[31:0], expected[32]));
+    if (sel !== (expected[31:0] | {32{expected[32]}}))
+      fail($sformatf("sel %h, expected %h", sel, expected[31:0] | {32{expected[32]}}));
   end
 
   // outputs move only on a rising edge or a reset
-  always @(en or triangle) begin
+  always @(en or triangle or sel) begin
     if ($time != last_edge && $time != last_reset_change)
-      fail($sformatf("en or triangle changed between rising edges (%h %b)", en, triangle));
+      fail($sformatf("en, triangle or sel changed between rising edges (%h %b %h)",
+                     en, triangle, sel));
   end
 
   // Wait a random time up to longest, then keep clear of a rising edge to avoid a race.

@@ -14,12 +14,13 @@ module reset_tb;
   logic [31:0] raw_mask;
   logic [31:0] en;
   logic        triangle;
+  logic [31:0] sel;
 
   int          unknown_bits;
   logic [31:0] random_state;
 
   maksin_ctrl controller (
-    .clk, .rst, .steps, .mode, .raw_mask, .en, .triangle
+    .clk, .rst, .steps, .mode, .raw_mask, .en, .triangle, .sel
   );
 
   initial begin
@@ -27,9 +28,9 @@ module reset_tb;
     forever #(PERIOD / 2) clk = ~clk;
   end
 
-  function automatic int count_unknown(logic [32:0] value);
+  function automatic int count_unknown(logic [64:0] value);
     int count = 0;
-    for (int i = 0; i < 33; i++)
+    for (int i = 0; i < 65; i++)
       if (value[i] === 1'bx || value[i] === 1'bz)
         count++;
     return count;
@@ -74,13 +75,13 @@ module reset_tb;
     #(PERIOD / 4);
     rst = 1'b1;
     #1;
-    unknown_bits += count_unknown({triangle, en});
+    unknown_bits += count_unknown({sel, triangle, en});
 
     // in reset, with the clock running and the inputs unknown or random
     for (int i = 0; i < SAMPLES_IN_RESET; i++) begin
       scramble_inputs(1'b1);
       #(PERIOD / 4 + 7);
-      unknown_bits += count_unknown({triangle, en});
+      unknown_bits += count_unknown({sel, triangle, en});
     end
 
     // released between edges, with random inputs from then on
@@ -89,7 +90,7 @@ module reset_tb;
     rst = 1'b0;
     for (int i = 0; i < SAMPLES_AFTER_RESET; i++) begin
       #(PERIOD / 4 + 7);
-      unknown_bits += count_unknown({triangle, en});
+      unknown_bits += count_unknown({sel, triangle, en});
       scramble_inputs(1'b0);
     end
 

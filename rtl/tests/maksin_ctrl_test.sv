@@ -13,6 +13,7 @@ module maksin_ctrl_test;
   logic [TAPS-1:0] raw_mask;
   logic [TAPS-1:0] en;
   logic            triangle;
+  logic [TAPS-1:0] sel;
   int              failures = 0;
 
   maksin_ctrl dut (.*);
@@ -22,10 +23,12 @@ module maksin_ctrl_test;
     forever #(PERIOD / 2) clk = ~clk;
   end
 
+  // sel must always be en, or every bit in triangle
   task automatic check(logic [TAPS-1:0] expected_en, logic expected_triangle, string what);
-    if (en !== expected_en || triangle !== expected_triangle) begin
+    if (en !== expected_en || triangle !== expected_triangle
+        || sel !== (expected_en | {TAPS{expected_triangle}})) begin
       failures++;
-      $display("FAIL %s: en = %h, triangle = %b", what, en, triangle);
+      $display("FAIL %s: en = %h, triangle = %b, sel = %h", what, en, triangle, sel);
     end
   endtask
 
@@ -73,9 +76,13 @@ module maksin_ctrl_test;
     apply(MODE_SINE, 5'd31, '0);
     check('0, 1'b0, "sine, N = 31");
 
-    // other modes
+    // other modes, and sine straight after triangle
     apply(MODE_TRIANGLE, 5'd17, 32'hFFFF_0000);
     check('0, 1'b1, "triangle");
+    apply(MODE_SINE, 5'd17, '0);
+    check(sine_mask(17), 1'b0, "sine after triangle");
+    apply(MODE_TRIANGLE, 5'd17, '0);
+    check('0, 1'b1, "triangle after sine");
     apply(MODE_RAW, 5'd3, 32'h8000_0001);
     check(32'h8000_0001, 1'b0, "raw");
     apply(MODE_OFF, 5'd17, 32'hFFFF_FFFF);
