@@ -14,10 +14,10 @@ vclk clksource 0 pulse(0 {vdd} 0.4n 100p 100p 4.9n 10n)
 rclk clksource clk 50
 
 * mask 0x0B77DDA0, selected cells summed into the load and the 1 pF receiver input; enx = 0
-* turns the mask off
+* turns the mask off, and tri selects the cells outside it
 vsine sine 0 {enx*vdd}
 xclkrx vdd 0 clk clk0 clkrx
-xarray vdd 0 clk0 vbn vbp vbias vcas 0 0 0 0 0 sine 0 sine sine 0 sine sine sine 0 sine sine sine sine sine 0 sine sine sine 0 sine sine 0 sine 0 0 0 0 tri out outn ref fb tap_array
+xarray vdd 0 clk0 vbn vbp vbias vcas tri tri tri tri tri sine tri sine sine tri sine sine sine tri sine sine sine sine sine tri sine sine sine tri sine sine tri sine tri tri tri tri out outn ref fb tap_array
 xvb vdd 0 vc iref vbn vbp 0 dump vcdl_bias
 xcb vdd 0 iref vcas icp vbias cell_bias
 xload vdd 0 out sum_load

@@ -9,7 +9,7 @@ vrefsupply refsupply 0 {vdd}
 iref refsupply iref 20u
 vvc vc 0 0.75
 vclk clk0 0 0
-xarray vdd 0 clk0 vbn vbp vbias vcas en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 0 out outn ref fb tap_array
+xarray vdd 0 clk0 vbn vbp vbias vcas sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 out outn ref fb tap_array
 xvb vdd 0 vc iref vbn vbp 0 dump vcdl_bias
 xcb vdd 0 iref vcas icp vbias cell_bias
 vicp vdd icp 0
@@ -17,38 +17,38 @@ vout out 0 {vdd-0.27}
 voutn outn 0 {vdd-0.27}
 cref ref 0 5f
 cfb fb 0 5f
-ven0 en0 0 0
-ven1 en1 0 0
-ven2 en2 0 0
-ven3 en3 0 0
-ven4 en4 0 0
-ven5 en5 0 0
-ven6 en6 0 0
-ven7 en7 0 0
-ven8 en8 0 0
-ven9 en9 0 0
-ven10 en10 0 0
-ven11 en11 0 0
-ven12 en12 0 0
-ven13 en13 0 0
-ven14 en14 0 0
-ven15 en15 0 0
-ven16 en16 0 0
-ven17 en17 0 0
-ven18 en18 0 0
-ven19 en19 0 0
-ven20 en20 0 0
-ven21 en21 0 0
-ven22 en22 0 0
-ven23 en23 0 0
-ven24 en24 0 0
-ven25 en25 0 0
-ven26 en26 0 0
-ven27 en27 0 0
-ven28 en28 0 0
-ven29 en29 0 0
-ven30 en30 0 0
-ven31 en31 0 0
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+vsel4 sel4 0 0
+vsel5 sel5 0 0
+vsel6 sel6 0 0
+vsel7 sel7 0 0
+vsel8 sel8 0 0
+vsel9 sel9 0 0
+vsel10 sel10 0 0
+vsel11 sel11 0 0
+vsel12 sel12 0 0
+vsel13 sel13 0 0
+vsel14 sel14 0 0
+vsel15 sel15 0 0
+vsel16 sel16 0 0
+vsel17 sel17 0 0
+vsel18 sel18 0 0
+vsel19 sel19 0 0
+vsel20 sel20 0 0
+vsel21 sel21 0 0
+vsel22 sel22 0 0
+vsel23 sel23 0 0
+vsel24 sel24 0 0
+vsel25 sel25 0 0
+vsel26 sel26 0 0
+vsel27 sel27 0 0
+vsel28 sel28 0 0
+vsel29 sel29 0 0
+vsel30 sel30 0 0
+vsel31 sel31 0 0
 
 .control
 op
@@ -56,17 +56,17 @@ let top = v(vdd)
 set vtop = "$&top"
 
 * sums taken about cell 0's current, so that the spread keeps its digits
-alter ven0 = $vtop
+alter vsel0 = $vtop
 op
 let current = -(i(vout) + i(voutn))*1e6
 set reference = "$&current"
-alter ven0 = 0
+alter vsel0 = 0
 set total = 0
 set squares = 0
 set lowest = 1e9
 set highest = -1e9
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alter ven$k = $vtop
+  alter vsel$k = $vtop
   op
   let current = -(i(vout) + i(voutn))*1e6
   let offset = current - $reference
@@ -80,7 +80,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   if current > $highest
     set highest = "$&current"
   end
-  alter ven$k = 0
+  alter vsel$k = 0
 end
 let mean_offset = $total/32
 let mean_ua = $reference + mean_offset

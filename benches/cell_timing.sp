@@ -14,10 +14,10 @@ xcb vdd 0 iref vcas vdd vbias cell_bias
 * figures stay as a check of the gate alone.
 vtap tap 0 pulse(0 {vdd} 1n 150p 150p 4.85n 10n)
 vtapn tapn 0 pulse({vdd} 0 1n 150p 150p 4.85n 10n)
-xgeven vdd 0 tap vdd 0 oneven onbeven seleven tap_gate
-xceven 0 seleven oneven onbeven vbias vcas outeven dumpeven current_cell
-xgodd vdd 0 tapn vdd 0 onbodd onodd selodd tap_gate
-xcodd 0 selodd onodd onbodd vbias vcas outodd dumpodd current_cell
+xgeven vdd 0 tap oneven onbeven tap_gate
+xceven 0 vdd oneven onbeven vbias vcas outeven dumpeven current_cell
+xgodd vdd 0 tapn onbodd onodd tap_gate
+xcodd 0 vdd onodd onbodd vbias vcas outodd dumpodd current_cell
 voeven outeven 0 {vdd-0.27}
 vdeven dumpeven 0 {vdd-0.27}
 voodd outodd 0 {vdd-0.27}

@@ -1,4 +1,4 @@
-Maksin whole circuit with the controller driving en and tri, N stepped from 9 to 19
+Maksin whole circuit with the controller driving the selects, N stepped from 9 to 19
 .include ../cells/tap_array.sp
 .include ../cells/maksin.sp
 
@@ -16,28 +16,28 @@ vclk clksource 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clksource clk 50
 
 * The controller runs in Icarus. Its bridges get 100 ps in place of the default 1 ns, so that
-* en moves soon after the clock edge, as a register's output would.
+* sel moves soon after the clock edge, as a register's output would.
 abridge_in [clk rst] [clk_d rst_d] pin_in
 .model pin_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-actrl [clk_d rst_d] [en31_d en30_d en29_d en28_d en27_d en26_d en25_d en24_d
-+ en23_d en22_d en21_d en20_d en19_d en18_d en17_d en16_d
-+ en15_d en14_d en13_d en12_d en11_d en10_d en9_d en8_d
-+ en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d tri_d] controller
+actrl [clk_d rst_d] [sel31_d sel30_d sel29_d sel28_d sel27_d sel26_d sel25_d sel24_d
++ sel23_d sel22_d sel21_d sel20_d sel19_d sel18_d sel17_d sel16_d
++ sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d
++ sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["controller_tone.vvp"]
-abridge_out [en31_d en30_d en29_d en28_d en27_d en26_d en25_d en24_d
-+ en23_d en22_d en21_d en20_d en19_d en18_d en17_d en16_d
-+ en15_d en14_d en13_d en12_d en11_d en10_d en9_d en8_d
-+ en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d tri_d]
-+ [en31 en30 en29 en28 en27 en26 en25 en24
-+ en23 en22 en21 en20 en19 en18 en17 en16
-+ en15 en14 en13 en12 en11 en10 en9 en8
-+ en7 en6 en5 en4 en3 en2 en1 en0 tri] pin_out
+abridge_out [sel31_d sel30_d sel29_d sel28_d sel27_d sel26_d sel25_d sel24_d
++ sel23_d sel22_d sel21_d sel20_d sel19_d sel18_d sel17_d sel16_d
++ sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d
++ sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d]
++ [sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24
++ sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16
++ sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8
++ sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0] pin_out
 .model pin_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
-xdut vdd 0 clk iref rst tri en0 en1 en2 en3 en4 en5 en6 en7
-+ en8 en9 en10 en11 en12 en13 en14 en15
-+ en16 en17 en18 en19 en20 en21 en22 en23
-+ en24 en25 en26 en27 en28 en29 en30 en31 out outn maksin
+xdut vdd 0 clk iref rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23
++ sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 out outn maksin
 
 * receiver inputs
 cload out 0 1p

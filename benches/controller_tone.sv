@@ -6,14 +6,15 @@ module controller_tone
 (
   input  logic            clk,
   input  logic            rst,
-  output logic [TAPS-1:0] en,
-  output logic            triangle
+  output logic [TAPS-1:0] sel
 );
 
   localparam int LOCK_CYCLES = 60;
   localparam int STEP_CYCLES = 10;
   localparam int LAST_STEP = 12;
 
+  logic [TAPS-1:0] en;
+  logic       triangle;
   logic [4:0] steps;
   logic [1:0] mode;
   logic [4:0] applied_steps;
@@ -23,7 +24,7 @@ module controller_tone
   int         log;
 
   maksin_ctrl controller (
-    .clk, .rst, .steps, .mode, .raw_mask('0), .en, .triangle
+    .clk, .rst, .steps, .mode, .raw_mask('0), .en, .triangle, .sel
   );
 
   // N 17 while the loop locks, then N 9 to 19, triangle and off, one step every STEP_CYCLES
@@ -62,10 +63,10 @@ module controller_tone
     end
   end
 
-  // Each change at the pins is logged with its time in ps, for the measurement script.
+  // Each change of the controller's outputs is logged with its time in ps, for the measurement script.
   initial log = $fopen("controller_tone.steps", "w");
 
-  always @(en or triangle) begin
+  always @(en or triangle or sel) begin
     $fdisplay(log, "%0.1f %0d %0d %h %b", $realtime, applied_mode, applied_steps, en, triangle);
     $fflush(log);
   end

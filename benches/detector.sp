@@ -20,13 +20,13 @@ xrefr vdd 0 vbias cell_reference
 vclka clka 0 pulse(0 {vdd} 4n 100p 100p 4.9n 10n)
 vclkb clkb 0 pulse({vdd} 0 {4n+shift} 100p 100p 4.9n 10n)
 xda vdd 0 clka da vbn vbp vcdl_stage
-xsa0 vdd 0 da tap0 vbn vbp vbias vcas 0 0 out outn ba0 tap_slice_even
+xsa0 vdd 0 da tap0 vbn vbp vbias vcas 0 out outn ba0 tap_slice_detector
 xrefdrv vdd 0 ba0 ref ref_driver
-xsa1 vdd 0 tap0 ta1 vbn vbp vbias vcas 0 0 out outn ba1 tap_slice_odd
+xsa1 vdd 0 tap0 ta1 vbn vbp vbias vcas 0 out outn tap_slice_odd
 xea vdd 0 ta1 ea vbn vbp vcdl_stage
 xdb vdd 0 clkb db vbn vbp vcdl_stage
-xsb0 vdd 0 db tap32 vbn vbp vbias vcas 0 0 out outn fb tap_slice_even
-xsb1 vdd 0 tap32 tb1 vbn vbp vbias vcas 0 0 out outn bb1 tap_slice_odd
+xsb0 vdd 0 db tap32 vbn vbp vbias vcas 0 out outn fb tap_slice_detector
+xsb1 vdd 0 tap32 tb1 vbn vbp vbias vcas 0 out outn tap_slice_odd
 xeb vdd 0 tb1 eb vbn vbp vcdl_stage
 
 * wires of the drawn array, from its extraction: 4.4 fF on each tap, 25 fF from each

@@ -16,7 +16,7 @@ vclk clksource 0 pulse(0 {vdd} 0.4n 100p 100p 29.9n 60n)
 rclk clksource clk 50
 
 xclkrx vdd 0 clk clk0 clkrx
-xarray vdd 0 clk0 vbn vbp vbias vcas 0 0 0 0 0 vdd 0 vdd vdd 0 vdd vdd vdd 0 vdd vdd vdd vdd vdd 0 vdd vdd vdd 0 vdd vdd 0 vdd 0 0 0 0 0 out outn ref fb tap_array
+xarray vdd 0 clk0 vbn vbp vbias vcas 0 0 0 0 0 vdd 0 vdd vdd 0 vdd vdd vdd 0 vdd vdd vdd vdd vdd 0 vdd vdd vdd 0 vdd vdd 0 vdd 0 0 0 0 out outn ref fb tap_array
 xvb vdd 0 vc iref vbn vbp 0 dump vcdl_bias
 xcb vdd 0 iref vcas icp vbias cell_bias
 rout out vdd 800

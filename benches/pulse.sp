@@ -24,16 +24,16 @@ xrefr vdd 0 vbias cell_reference
 * Ten slices between two dummies; cells 0 to 7 selected, 8 and 9 not, each into its own
 * source at the output's mean level, so that its charge can be read alone
 xdummy0 vdd 0 clk0 d0 vbn vbp vcdl_stage
-xs0 vdd 0 d0 tap0 vbn vbp vbias vcas vdd 0 o0 outn b0 tap_slice_even
-xs1 vdd 0 tap0 tap1 vbn vbp vbias vcas vdd 0 o1 outn b1 tap_slice_odd
-xs2 vdd 0 tap1 tap2 vbn vbp vbias vcas vdd 0 o2 outn b2 tap_slice_even
-xs3 vdd 0 tap2 tap3 vbn vbp vbias vcas vdd 0 o3 outn b3 tap_slice_odd
-xs4 vdd 0 tap3 tap4 vbn vbp vbias vcas vdd 0 o4 outn b4 tap_slice_even
-xs5 vdd 0 tap4 tap5 vbn vbp vbias vcas vdd 0 o5 outn b5 tap_slice_odd
-xs6 vdd 0 tap5 tap6 vbn vbp vbias vcas vdd 0 o6 outn b6 tap_slice_even
-xs7 vdd 0 tap6 tap7 vbn vbp vbias vcas vdd 0 o7 outn b7 tap_slice_odd
-xs8 vdd 0 tap7 tap8 vbn vbp vbias vcas 0 0 o8 outn b8 tap_slice_even
-xs9 vdd 0 tap8 tap9 vbn vbp vbias vcas 0 0 o9 outn b9 tap_slice_odd
+xs0 vdd 0 d0 tap0 vbn vbp vbias vcas vdd o0 outn b0 tap_slice_detector
+xs1 vdd 0 tap0 tap1 vbn vbp vbias vcas vdd o1 outn tap_slice_odd
+xs2 vdd 0 tap1 tap2 vbn vbp vbias vcas vdd o2 outn tap_slice_even
+xs3 vdd 0 tap2 tap3 vbn vbp vbias vcas vdd o3 outn tap_slice_odd
+xs4 vdd 0 tap3 tap4 vbn vbp vbias vcas vdd o4 outn tap_slice_even
+xs5 vdd 0 tap4 tap5 vbn vbp vbias vcas vdd o5 outn tap_slice_odd
+xs6 vdd 0 tap5 tap6 vbn vbp vbias vcas vdd o6 outn tap_slice_even
+xs7 vdd 0 tap6 tap7 vbn vbp vbias vcas vdd o7 outn tap_slice_odd
+xs8 vdd 0 tap7 tap8 vbn vbp vbias vcas 0 o8 outn tap_slice_even
+xs9 vdd 0 tap8 tap9 vbn vbp vbias vcas 0 o9 outn tap_slice_odd
 xdummy10 vdd 0 tap9 d10 vbn vbp vcdl_stage
 vo0 o0 0 {vdd-0.27}
 vo1 o1 0 {vdd-0.27}

@@ -1,7 +1,7 @@
 * Maksin top level, wiring and estimated wire loads
-.subckt maksin vdd vss clk iref rst tri en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 out outn
+.subckt maksin vdd vss clk iref rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 out outn
 xclkrx vdd vss clk clk0 clkrx
-xarray vdd vss clk0 vbn vbp vbias vcas en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 tri out outn ref fb tap_array
+xarray vdd vss clk0 vbn vbp vbias vcas sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 out outn ref fb tap_array
 xpfd vdd vss rst ref fb up dn pfd
 xcp vdd vss up dn icp rst vc dump charge_pump
 xvb vdd vss vc iref vbn vbp rst dump vcdl_bias

@@ -1,13 +1,5 @@
 * tap gate, the same in even and odd slices; the slice picks which output drives on
-.subckt tap_gate vdd vss tap en tri same inverse sel
-
-* static select, sel = en | tri, to the unit cell's source switch only
-xpa vdd en pa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpb selb tri pa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xna selb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb selb tri vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xps sel selb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xns sel selb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.subckt tap_gate vdd vss tap same inverse
 
 * The tap reaches the shaper through two inverters and nothing else, whatever the mask, so
 * the tap's load and the gate's edges never depend on the selection. A ratioed nand here

@@ -46,7 +46,7 @@ ven29 en29 0 {vdd}
 ven30 en30 0 {vdd}
 ven31 en31 0 {vdd}
 xclkrx vdd 0 clk clk0 clkrx
-xarray vdd 0 clk0 vbn vbp vbias vcas en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 0 out outn ref fb tap_array
+xarray vdd 0 clk0 vbn vbp vbias vcas en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 out outn ref fb tap_array
 xvb vdd 0 vc iref vbn vbp 0 dump vcdl_bias
 xcb vdd 0 iref vcas icp vbias cell_bias
 vicp icp vdd 0

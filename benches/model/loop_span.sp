@@ -13,7 +13,7 @@ rclk clksource clk 50
 * receiver, array with its tap buffers, detector, pump and bias, wired as in the top level;
 * mask 0x0B77DDA0 with out and outn held at their mean level
 xclkrx vdd 0 clk clk0 clkrx
-xarray vdd 0 clk0 vbn vbp vbias vcas 0 0 0 0 0 vdd 0 vdd vdd 0 vdd vdd vdd 0 vdd vdd vdd vdd vdd 0 vdd vdd vdd 0 vdd vdd 0 vdd 0 0 0 0 0 out outn ref fb tap_array
+xarray vdd 0 clk0 vbn vbp vbias vcas 0 0 0 0 0 vdd 0 vdd vdd 0 vdd vdd vdd 0 vdd vdd vdd vdd vdd 0 vdd vdd vdd 0 vdd vdd 0 vdd 0 0 0 0 out outn ref fb tap_array
 xpfd vdd 0 rst ref fb up dn pfd
 xcp vdd 0 up dn icp rst vc dump charge_pump
 xvb vdd 0 vc iref vbn vbp rst dump vcdl_bias

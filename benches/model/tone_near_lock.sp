@@ -14,41 +14,40 @@ vrst rst 0 0
 
 * mask 0x0B77DDA0
 vhigh high 0 {vdd}
-rtri tri 0 1k
-ren0 en0 0 1k
-ren1 en1 0 1k
-ren2 en2 0 1k
-ren3 en3 0 1k
-ren4 en4 0 1k
-ren5 en5 high 1k
-ren6 en6 0 1k
-ren7 en7 high 1k
-ren8 en8 high 1k
-ren9 en9 0 1k
-ren10 en10 high 1k
-ren11 en11 high 1k
-ren12 en12 high 1k
-ren13 en13 0 1k
-ren14 en14 high 1k
-ren15 en15 high 1k
-ren16 en16 high 1k
-ren17 en17 high 1k
-ren18 en18 high 1k
-ren19 en19 0 1k
-ren20 en20 high 1k
-ren21 en21 high 1k
-ren22 en22 high 1k
-ren23 en23 0 1k
-ren24 en24 high 1k
-ren25 en25 high 1k
-ren26 en26 0 1k
-ren27 en27 high 1k
-ren28 en28 0 1k
-ren29 en29 0 1k
-ren30 en30 0 1k
-ren31 en31 0 1k
+rsel0 sel0 0 1k
+rsel1 sel1 0 1k
+rsel2 sel2 0 1k
+rsel3 sel3 0 1k
+rsel4 sel4 0 1k
+rsel5 sel5 high 1k
+rsel6 sel6 0 1k
+rsel7 sel7 high 1k
+rsel8 sel8 high 1k
+rsel9 sel9 0 1k
+rsel10 sel10 high 1k
+rsel11 sel11 high 1k
+rsel12 sel12 high 1k
+rsel13 sel13 0 1k
+rsel14 sel14 high 1k
+rsel15 sel15 high 1k
+rsel16 sel16 high 1k
+rsel17 sel17 high 1k
+rsel18 sel18 high 1k
+rsel19 sel19 0 1k
+rsel20 sel20 high 1k
+rsel21 sel21 high 1k
+rsel22 sel22 high 1k
+rsel23 sel23 0 1k
+rsel24 sel24 high 1k
+rsel25 sel25 high 1k
+rsel26 sel26 0 1k
+rsel27 sel27 high 1k
+rsel28 sel28 0 1k
+rsel29 sel29 0 1k
+rsel30 sel30 0 1k
+rsel31 sel31 0 1k
 
-xdut vdd 0 clk iref rst tri en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 out outn maksin
+xdut vdd 0 clk iref rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 out outn maksin
 
 * receiver inputs
 cload out 0 1p
