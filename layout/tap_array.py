@@ -12,7 +12,6 @@ NI_W, NI_L = 1.0, 0.15  # inverter nmos
 
 # tap gate (tap_gate.sp, tap_shaper.sp)
 LOGIC_L = 0.15
-SEL_P_W, SEL_N_W = 0.84, 0.42  # static select and its inverter
 TAP_P_W, TAP_N_W = 0.84, 0.42  # first inverter, the tap's only load
 TAPD_P_W, TAPD_N_W = 2.94, 1.47  # second inverter, 3.5 times the first
 SHAPE_P_W, SHAPE_N_W = 1.0, 0.5  # first inverter of same
@@ -22,6 +21,7 @@ DRIVE_P_W, DRIVE_N_W = 1.6, 0.64  # output inverters
 # tap buffer (tap_buffer.sp)
 BUF1_P_W, BUF1_N_W = 0.84, 0.42  # near minimum, every tap carries one
 BUF2_P_W, BUF2_N_W = 2.8, 1.0  # drives the detector wire
+MIM_SIDE = 1.3  # in place of the output stage: about its gate charge, Miller part included
 REF_P_W, REF_N_W = 2.8, 1.0  # ref driver
 
 # unit cell (current_cell.sp)
@@ -48,7 +48,7 @@ ENDCAP = 0.13
 
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
           "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-          "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20)}
+          "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20)}
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 # rows, from the bottom edge up
@@ -63,10 +63,6 @@ Y_PTAP = CELL_TOP + 0.505
 Y_N = Y_PTAP + 0.505 + NMOS_ROOM + 0.045  # top of the logic nmos
 Y_P = Y_N + 3.2  # bottom of the logic pmos
 L1, L2, LT, L4, L5 = Y_N + 0.495, Y_N + 1.05, Y_N + 1.6, Y_N + 2.15, Y_P - 0.495  # channel levels
-# The tri rail runs beside vss with a vss line between it and vbn: between vbn and vbp it
-# coupled 33 fF into each, and a change of tri moved the line's delay for tens of ns.
-Y_TRI = Y_PTAP + 1.2
-Y_TRI_SHIELD = Y_PTAP + 2.1
 P_TOP = Y_P + max(PS_FINGER, PI_W, BUF2_P_W, DRIVE_P_W)
 Y_NTAP = P_TOP + 0.505
 HEIGHT = Y_NTAP + 0.6
@@ -205,8 +201,6 @@ def rails(pen, end=False):
     for x in (3.0, 5.0):
         pen.via1(x, Y_PTAP)
         pen.via2(x, Y_PTAP)
-    pen.vline("met2", 3.0, Y_PTAP, Y_TRI_SHIELD, 0.2)
-    pen.via2(3.0, Y_TRI_SHIELD)
 
 
 # columns of the slice, from its left edge
@@ -216,13 +210,9 @@ X_BUF1, X_BUF2 = 4.235, 5.235
 X_BUF = X_BUF2 + 2 * SD + LOGIC_L - SD / 2  # buffer output, up to the top edge
 X_TAPB, X_TAPD = 6.27, 7.27
 X_SHAPE, X_SAME, X_PASS, X_INVERSE = 8.31, 9.31, 10.31, 11.31
-X_SEL_INV, X_SEL_NOR = 12.31, 13.31
-X_SEL_SIDE = X_SEL_INV + 0.815  # lane where selb steps aside
 X_SAME_DROP = X_SAME + 2 * SD + LOGIC_L - SD / 2  # the shaper's outputs down to the steering pair
 X_INVERSE_DROP = X_INVERSE + 2 * SD + LOGIC_L - SD / 2
-X_SEL = X_SEL_INV + SD / 2
-X_TRI = X_SEL_NOR + SD + LOGIC_L / 2
-X_EN = X_TRI + LOGIC_L + SD
+X_SEL = 12.455  # sel, up from the bottom edge to the switch's gate
 X_SOURCE = 5.28
 X_STEER = X_PASS  # steering pair between the two drops
 X_OFF_DUMMY = X_STEER - 1.1  # outn's dummy, left of the pair
@@ -260,7 +250,7 @@ def stage(pen):
     count, finger = fingers(NS_W, NS_FINGER)
     width = (count + 1) * SD + count * NS_L
     x = ni_left - 0.27 - width
-    assert x + PITCH - (X_SEL_NOR + 3 * SD + 2 * LOGIC_L) > 0.269, "the starving nmos outgrows its room"
+    assert x + PITCH - (X_INVERSE + 2 * SD + LOGIC_L) > 0.269, "the starving nmos outgrows its room"
     nets = ["nsn" if n % 2 == 0 else "vss" for n in range(count + 1)]
     strips, gates, _ = pen.mos(x, Y_N - finger, finger, [NS_L] * count, nets)
     for strip, net in zip(strips, nets):
@@ -299,12 +289,21 @@ def inverter(pen, x, p_width, n_width, supply_left):
     return output, gates[0]
 
 
-def buffer(pen):
-    """Tap buffer: a light input stage, then the driver of the detector wire."""
+def buffer(pen, drives):
+    """Tap buffer: a light input stage, then the driver of the detector wire or a MIM load on b1."""
     b1, gate = inverter(pen, X_BUF1, BUF1_P_W, BUF1_N_W, True)
     jog(pen, gate, X_BUF1 - 0.085, LT)
     pen.contact(X_BUF1 - 0.085, LT, up="met1")
     pen.box("li", b1 - 0.085, Y_N - BUF1_N_W, b1 + 0.085, Y_P)
+    if not drives:
+        # The output stage's gate wiring stays without its diffusions, so b1 couples to the
+        # tap as in a buffer: without it the tap lost 0.13 fF of Miller-doubled coupling.
+        column(pen, (X_BUF2 + SD, X_BUF2 + SD + LOGIC_L), Y_N, Y_P)
+        jog(pen, (X_BUF2 + SD, X_BUF2 + SD + LOGIC_L), X_BUF2 - 0.085, LT)
+        pen.contact(X_BUF2 - 0.085, LT)
+        li_bridge(pen, b1, X_BUF2 - 0.085, LT, 0.35)
+        mim_load(pen, b1)
+        return
     out, gate = inverter(pen, X_BUF2, BUF2_P_W, BUF2_N_W, True)
     jog(pen, gate, X_BUF2 - 0.085, LT)
     pen.contact(X_BUF2 - 0.085, LT)
@@ -315,25 +314,30 @@ def buffer(pen):
     pen.vline("met2", out, L4, HEIGHT, 0.2)
 
 
-def bulge(pen, x_out, x_side, low, high):
-    """An output from pmos to nmos that steps aside between two levels, clearing a contact beside it."""
-    pen.box("li", x_out - 0.085, high - 0.085, x_out + 0.085, Y_P)
-    pen.box("li", x_out - 0.085, Y_N, x_out + 0.085, low + 0.085)
-    li_bridge(pen, x_side, x_out, high)
-    li_bridge(pen, x_side, x_out, low)
-    pen.box("li", x_side - 0.085, low - 0.085, x_side + 0.085, high + 0.085)
+def mim_load(pen, b1):
+    """MIM from b1 to vdd above the input stage's pmos, where nothing crosses it.
 
+    Its plate hangs from the vdd rail, and the capm keeps 1.34 um from every other met3
+    (capm.11), so b1 climbs to met3 just above the vbp rail and reaches the capm on met4.
+    """
+    y_stack = Y_P + BUF1_P_W / 2
+    x_via3 = b1 + 0.48
+    pen.mcon(b1, y_stack)
+    pen.via1(b1, y_stack)
+    pen.via2(b1, y_stack)
+    pen.box("met3", b1 - 0.165, y_stack - 0.165, x_via3 + 0.19, y_stack + 0.165)
+    pen.at("via3", x_via3, y_stack, 0.2, 0.2)
+    assert y_stack - 0.165 - (L5 + 0.2) >= 0.3, "b1's met3 meets the vbp rail"
 
-def nor2(pen, x, p_width, n_width, out):
-    """Two-input nor: series pmos to vdd, parallel nmos whose two drains meet on met1."""
-    p, gates, _ = pen.mos(x, Y_P, p_width, [LOGIC_L] * 2, [out, None, "vdd"])
-    n, _, _ = pen.mos(x, Y_N - n_width, n_width, [LOGIC_L] * 2, [out, "vss", out])
-    to_vdd(pen, p[2], Y_P + p_width)
-    to_vss(pen, n[1], Y_N - n_width)
-    for strip in (n[0], n[2]):
-        pen.mcon(strip, Y_N - n_width / 2)
-    pen.hline("met1", n[0] - 0.13, n[2] + 0.13, Y_N - n_width / 2, 0.23)
-    return p, gates
+    left, bottom = b1 - 0.07, y_stack + 0.165 + 1.4
+    cap = pen.box("capm", left, bottom, left + MIM_SIDE, bottom + MIM_SIDE)
+    pen.box("met3", cap.left - 0.14, cap.bottom - 0.14, cap.right + 0.14, Y_NTAP)
+    middle_x, middle_y = (cap.left + cap.right) / 2, (cap.bottom + cap.top) / 2
+    for dx in (-0.2, 0.2):
+        for dy in (-0.2, 0.2):
+            pen.at("via3", middle_x + dx, middle_y + dy, 0.2, 0.2)
+    pen.box("met4", middle_x - 0.4, middle_y - 0.4, middle_x + 0.4, middle_y + 0.4)
+    pen.box("met4", x_via3 - 0.17, y_stack - 0.17, x_via3 + 0.17, middle_y)
 
 
 def follower(pen, x, p_width, n_width, source):
@@ -347,7 +351,7 @@ def follower(pen, x, p_width, n_width, source):
 
 
 def tap_gate(pen):
-    """Two inverters from the tap, the shaper and the static select; drops to the unit cell."""
+    """Two inverters from the tap and the shaper; drops to the unit cell."""
     # tap inverters; tapd runs on met1 to the shaper
     tapb, gate = inverter(pen, X_TAPB, TAP_P_W, TAP_N_W, True)
     jog(pen, gate, X_TAPB - 0.085, LT)
@@ -394,28 +398,8 @@ def tap_gate(pen):
         pen.mcon(x, L4)
         pen.via1(x, L4)
 
-    # select inverter, sel down to the switch
-    sel, gate = inverter(pen, X_SEL_INV, SEL_P_W, SEL_N_W, False)
-    pen.box("li", sel - 0.085, Y_N - SEL_N_W, sel + 0.085, Y_P)
-    jog(pen, gate, X_SEL_SIDE, L4)
-    pen.contact(X_SEL_SIDE, L4)
-    pen.mcon(sel, L2)
-    pen.via1(sel, L2)
-    pen.vline("met2", sel, Y_SW, L2, 0.2)
-
-    # select nor; tri and en drop on met2
-    p, gates = nor2(pen, X_SEL_NOR, SEL_P_W, SEL_N_W, "selb")
-    bulge(pen, p[0], X_SEL_SIDE, LT, L5)
-    for gate in gates:
-        column(pen, gate, Y_N, Y_P)
-    pen.contact(X_TRI, L4, up="met2")
-    pen.vline("met2", X_TRI, Y_PTAP, L4, 0.2)
-    pen.contact(X_EN, L2, up="met2")
-    pen.vline("met2", X_EN, 0, L2, 0.2)
-
-    # The top cell places the via2 that joins tri to its rail, or tri and en to vss in the last slice.
-    for x, y in ((X_TRI, Y_TRI), (X_TRI, Y_PTAP), (X_EN, Y_PTAP)):
-        pen.at("met2", x, y, 0.28, 0.37)
+    # sel up from the bottom edge; the top cell ties the last slice's to the shield line
+    pen.vline("met2", X_SEL, 0, Y_SW, 0.2)
 
 
 def source_and_switch(pen):
@@ -521,12 +505,12 @@ def ref_driver(pen):
     pen.vline("met2", out, L4, HEIGHT, 0.2)
 
 
-def slice_cell(layout, name, odd):
+def slice_cell(layout, name, odd, drives=False):
     cell = layout.create_cell(name)
     pen = Pen(layout, cell)
     rails(pen)
     stage(pen)
-    buffer(pen)
+    buffer(pen, drives)
     tap_gate(pen)
     unit_cell(pen, odd)
     pen.finish()
@@ -554,37 +538,35 @@ def main(path):
     layout.dbu = 0.001
     top = layout.create_cell("tap_array")
     even, odd = slice_cell(layout, "tap_slice_even", False), slice_cell(layout, "tap_slice_odd", True)
+    detector = slice_cell(layout, "tap_slice_detector", False, drives=True)
     front, end = dummy_cell(layout, "tap_array_front", True), dummy_cell(layout, "tap_array_end", False)
 
     # one row, all in one orientation
     origins = [PITCH * (k + 1) for k in range(SLICES)]
     top.insert(db.DCellInstArray(front.cell_index(), db.DTrans(0, 0)))
     for k, x in enumerate(origins):
-        top.insert(db.DCellInstArray((odd if k % 2 else even).cell_index(), db.DTrans(x, 0)))
+        cell = detector if k in (0, SLICES - 1) else odd if k % 2 else even
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, 0)))
     top.insert(db.DCellInstArray(end.cell_index(), db.DTrans(PITCH * (SLICES + 1), 0)))
     pen = Pen(layout, top)
     width = PITCH * (SLICES + 2)
 
     # rails along the array, fed from both ends
-    rails_at = {"vdd": (Y_NTAP, 0.8), "vbp": (L5, 0.4), "tri": (Y_TRI, 0.4), "vbn": (L1, 0.4),
+    rails_at = {"vdd": (Y_NTAP, 0.8), "vbp": (L5, 0.4), "vbn": (L1, 0.4),
                 "vss": (Y_PTAP, 0.8), "vcas": (Y_VCAS, 0.4), "vbias": (Y_VBIAS, 0.4)}
     for name, (y, size) in rails_at.items():
         pen.hline("met3", 0, width, y, size)
         label(layout, top, "met3", name, 0.5, y)
-        if name != "tri":
-            label(layout, top, "met3", name, width - 0.5, y)
+        label(layout, top, "met3", name, width - 0.5, y)
     for name, strap in (("out", OUT_STRAP), ("outn", OUTN_STRAP)):
         pen.box("met3", 0, strap[0], width, strap[1])
         label(layout, top, "met3", name, 0.5, sum(strap) / 2)
     pen.hline("met3", 0, width, Y_SHIELD, 0.4)
-    pen.hline("met3", 0, width, Y_TRI_SHIELD, 0.4)
 
-    # tri and en to each slice; the last slice ties both to vss
+    # sel to each slice; the last slice's is tied to vss
     for k, x in enumerate(origins[:-1]):
-        pen.at("via2", x + X_TRI, Y_TRI, 0.2, 0.2)
-        label(layout, top, "met2", f"en{k}", x + X_EN, 0.2)
-    pen.at("via2", origins[-1] + X_TRI, Y_PTAP, 0.2, 0.2)
-    pen.at("via2", origins[-1] + X_EN, Y_PTAP, 0.2, 0.2)
+        label(layout, top, "met2", f"sel{k}", x + X_SEL, 0.2)
+    pen.via2(origins[-1] + X_SEL, Y_SHIELD)
 
     # b0 from slice 0's buffer to the ref driver in the front dummy
     pen.hline("met1", X_BUF2 - 0.085, origins[0] + X_BUF, L2, 0.23)
