@@ -63,6 +63,9 @@ Y_PTAP = CELL_TOP + 0.505
 Y_N = Y_PTAP + 0.505 + NMOS_ROOM + 0.045  # top of the logic nmos
 Y_P = Y_N + 3.2  # bottom of the logic pmos
 L1, L2, LT, L4, L5 = Y_N + 0.495, Y_N + 1.05, Y_N + 1.6, Y_N + 2.15, Y_P - 0.495  # channel levels
+# A vss line runs beside vbn, where the tri rail's shield was. Without it vbn lost a quarter of
+# its capacitance to quiet nets, and the switching nodes' share of it moved the stage delays.
+Y_VBN_SHIELD = Y_PTAP + 2.1
 P_TOP = Y_P + max(PS_FINGER, PI_W, BUF2_P_W, DRIVE_P_W)
 Y_NTAP = P_TOP + 0.505
 HEIGHT = Y_NTAP + 0.6
@@ -201,6 +204,8 @@ def rails(pen, end=False):
     for x in (3.0, 5.0):
         pen.via1(x, Y_PTAP)
         pen.via2(x, Y_PTAP)
+    pen.vline("met2", 3.0, Y_PTAP, Y_VBN_SHIELD, 0.2)
+    pen.via2(3.0, Y_VBN_SHIELD)
 
 
 # columns of the slice, from its left edge
@@ -562,6 +567,7 @@ def main(path):
         pen.box("met3", 0, strap[0], width, strap[1])
         label(layout, top, "met3", name, 0.5, sum(strap) / 2)
     pen.hline("met3", 0, width, Y_SHIELD, 0.4)
+    pen.hline("met3", 0, width, Y_VBN_SHIELD, 0.4)
 
     # sel to each slice; the last slice's is tied to vss
     for k, x in enumerate(origins[:-1]):
