@@ -353,3 +353,13 @@ a good answer (676 ohm, as without the warning), but the bench counts any such l
 failed run. A node set on fb only moved the warning to another node of the line.
 Fix: the deck goes straight to gmin stepping (`option noopiter`), which gives the same load
 with no warning on that draw.
+
+## Rise and fall stages apart without the tri rail's shield
+With the select gates and the tri rail taken out of the array, the extracted array read a tap
+error of 3.90 ps at tt against 3.61 ps before, at the same HD3 (array bench). The vss line that
+shielded the tri rail had gone with it, and vbn lost 26 fF of its 97 fF to quiet nets, 20 fF
+of them to that line. The falling stages then read 0.6 ps slower and the rising stages 0.6 ps
+faster.
+Fix: a vss line stays beside vbn where the shield was, which gives vbn 59 fF to vss again, and
+the tap error reads 3.78 ps at tt. Moving b1's met3 from 0.55 um to 1.4 um off the vbp rail
+made no further difference (3.82 ps).
