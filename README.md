@@ -23,7 +23,7 @@ release 0.4"). `doc/datasheet.md` is the datasheet; its tables are still release
 
 ```
  clk --[clkrx]--clk0--[dummy]--[slice 0]--tap0--[slice 1]-- ... --[slice 31]--[slice 32]--tap32--[dummy]
-                          | stage, tap gate (two inverters, shaper), unit cell, tap buffer     |
+                          | stage, tap gate (two inverters, shaper), unit cell, tap load       |
    tap0 --[tap_buffer]--[ref_driver]--ref                  +---> out  <--[sum_load]-- vdd, 1 pF
   tap32 --[tap_buffer]--fb                                 +---> outn <--[sum_load]-- vdd, 1 pF
                     ref, fb --[pfd]-- up, dn --[charge_pump + 1 pF MIM]-- vc --[vcdl_bias]-- vbn, vbp, dump
@@ -201,8 +201,7 @@ CI is planned as a 2-core schedule from the next release on.
 | clk | in | 100 MHz square clock, 50% duty (the span follows the high time) |
 | iref | in | 20 uA reference current, sunk to vss inside |
 | rst | in | high for at least two cycles after power-up; pulls vc to vdd and holds the starving rails at full current |
-| en[31:0] | in | static tap mask, 0x0B77DDA0 for the sine |
-| tri | in | static, high selects every tap (triangle) |
+| sel[31:0] | in | static, one select a unit cell: the tap mask (0x0B77DDA0 for the sine), or every bit high for the triangle |
 | out | out | tone, about 270 mV below vdd on average, into the 1 pF receiver input |
 | outn | out | complement of out: each cell's current when not steered to out, through its own sum_load, into 1 pF |
 

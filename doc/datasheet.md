@@ -15,10 +15,12 @@ pump into a 1 pF MIM capacitor, whose voltage vc sets the starving currents of e
 reset vc is pulled to vdd, the shortest delay, so the loop always approaches the lock from the
 short side and can't lock on a multiple of the period. The delay line, its tap gates, unit
 cells and tap buffers are drawn as one matched array of 33 slices between two dummy stages
-(385 um by 36 um).
+(385 um by 36 um). Only slices 0 and 32 drive the detector, so only they carry a whole tap
+buffer. Every other slice carries the buffer's input stage with a MIM capacitor in place of
+its output stage, so every tap sees the same load.
 
 A small synthesised controller, `maksin_ctrl`, holds the amplitude setting, the mode and an
-optional raw mask, and drives the tap mask `en[31:0]` and `tri` from the tone clock. For each
+optional raw mask, and drives the cells' selects `sel[31:0]` from the tone clock. For each
 setting N from 9 to 19 its package computes the mask from the equation above, choosing the
 amplitude A for the least HD3 of the tap rounding. N = 17 gives 0x0B77DDA0 (taps 5, 7, 8,
 10, 11, 12, 14 to 18, 20, 21, 22, 24, 25 and 27), the setting that every figure below is
@@ -32,8 +34,7 @@ taken at unless it says otherwise.
 | clk | in | 100 MHz square clock, 50% duty, through 50 ohm with 100 ps edges in the benches |
 | iref | in | 20 uA reference current, sunk to vss inside |
 | rst | in | high for at least two clock cycles after power-up |
-| en[31:0] | in | tap mask, one bit a unit cell, from the controller |
-| tri | in | high selects every cell (triangle), from the controller |
+| sel[31:0] | in | one select a unit cell, from the controller's sel |
 | out | out | the tone, about 270 mV below vdd on average, into the 1 pF receiver input |
 | outn | out | the complement: every unit current not steered to out, through its own load into 1 pF; out - outn has twice the swing |
 
@@ -46,21 +47,22 @@ taken at unless it says otherwise.
 | steps | 5 | in | amplitude setting N, 9 to 19 |
 | mode | 2 | in | 0 off, 1 sine, 2 triangle, 3 raw mask |
 | raw_mask | 32 | in | the mask used in mode 3 |
-| en | 32 | out | to the macro's en[31:0] |
-| triangle | 1 | out | to the macro's tri |
+| en | 32 | out | the tap mask |
+| triangle | 1 | out | high in triangle mode |
+| sel | 32 | out | en, or every bit in triangle mode; to the macro's sel[31:0] |
 
-Every rising edge of the clock samples the inputs and loads the two output registers, so a
+Every rising edge of the clock samples the inputs and loads the output registers, so a
 change reaches the cells just after a rising edge, when the line has finished the previous
 cycle's falling wave. A sine setting outside 9 to 19, the off mode and reset turn every cell
 off (out at vdd). The controller was taken through the kit's stock OpenROAD flow on sky130hd
 at its slow and fast corners with a 5% derate (bench `flow`).
 
-| Mode | en | tri | Output |
-|---|---|---|---|
-| off | 0 | 0 | out at vdd, the cells draw nothing |
-| sine | mask of N | 0 | the staircase sine |
-| triangle | 0 | 1 | a triangle of about 350 mV peak at tt |
-| raw | raw_mask | 0 | any mask, for test |
+| Mode | en | triangle | sel | Output |
+|---|---|---|---|---|
+| off | 0 | 0 | 0 | out at vdd, the cells draw nothing |
+| sine | mask of N | 0 | mask of N | the staircase sine |
+| triangle | 0 | 1 | all ones | a triangle of about 350 mV peak at tt |
+| raw | raw_mask | 0 | raw_mask | any mask, for test |
 
 ## Operation
 
@@ -73,7 +75,7 @@ A change of setting while the tone runs disturbs one cycle's pattern and the loo
 draw more or less current, and the locked span moves by a few percent for about six cycles
 after a step of one cell, and for more than ten after a large step such as N = 17 to 9 or a
 change to triangle or off (whole circuit driven by the controller at tt, `doc/runs.md`). A test
-that changes the setting should wait about 20 cycles before it measures. The en change must
+that changes the setting should wait about 20 cycles before it measures. The sel change must
 also reach the array between the end of the falling wave (tap 31, about 0.19 ns after the
 clock's rising edge at tt) and the start of the rising wave (tap 0, about 0.35 ns), or some
 cells switch in mid-pulse in that one cycle; the controller's flow does not constrain its
