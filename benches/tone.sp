@@ -7,8 +7,9 @@ vclk clksource 0 pulse(0 {vdd} 0 100p 100p {duty*10n - 100p} 10n)
 rclk clksource clk 50
 
 .save v(xdut.xarray.tap0) v(xdut.xarray.tap32) v(out) v(outn) i(vsupply) v(xdut.vc)
-* The maximum step is 25 ps, because 50 ps moved the locked span on ss_cold by 0.8%.
-.tran 25p 1300n 0 25p
+* The maximum step is 12.5 ps. On ss_cold 25 ps read the locked span 0.29% of T/2 short and
+* HD3 3.7 dB low against 12.5 ps, and 6.25 ps agreed with 12.5 ps within 0.001%.
+.tran 12.5p 1300n 0 12.5p
 .control
 run
 set wr_singlescale

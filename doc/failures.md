@@ -373,3 +373,12 @@ faster.
 Fix: a vss line stays beside vbn where the shield was, which gives vbn 59 fF to vss again, and
 the tap error reads 3.78 ps at tt. Moving b1's met3 from 0.55 um to 1.4 um off the vbp rail
 made no further difference (3.82 ps).
+
+## Tone step of 25 ps no longer converged
+On the circuit of release 0.4.1 the ss_cold tone read a span of +0.259% of T/2 and HD3 of
+-60.9 dBc at the bench's 25 ps maximum step (clean-clone run of 8c7d4dd), and +0.554% and
+-57.2 dBc at 12.5 ps and at 6.25 ps (`signoff sim` on copies with the step edited). The review
+of release 0.4 had seen 0.09% between 25 ps and 12.5 ps there, and release 0.3 0.004%. Setting
+trtol to 1 at 25 ps read +0.239%, so the truncation-error control does not see the error, and
+only a smaller maximum step removes it.
+Fix: the tone bench runs at 12.5 ps. Its run costs about 1.65 times the 25 ps run.

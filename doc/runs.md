@@ -22,9 +22,23 @@ less than 0.5 dB.
 | same | 12.5 ps | 2122 s | -0.96% | -59.7 | -43.8 |
 | extracted array, release 0.3 | 25 ps | about 2100 s | -0.084% | -51.7 | -41.9 |
 | same | 12.5 ps | about 4100 s | -0.080% | -51.8 | -42.3 |
+| extracted array, release 0.4.1 (commit 9076847) | 25 ps | about 1340 s | +0.259% | -60.9 | -52.0 |
+| same, trtol 1 in place of 7 | 25 ps | 1318 s | +0.239% | -61.6 | -53.4 |
+| same | 12.5 ps | 2271 s | +0.554% | -57.2 | -53.2 |
+| same | 6.25 ps | 2809 s | +0.554% | -57.2 | -53.2 |
+
+On the circuit of release 0.4.1 halving 25 ps moved the ss_cold span by 0.29% of T/2 and HD3
+by 3.7 dB, while halving 12.5 ps moved neither (0.0002% and 0.01 dB), so from release 0.4.2
+the tone bench runs at 12.5 ps. Tightening the truncation-error control (trtol 1) at 25 ps left
+the span where 25 ps put it, so the error is not one that the step control sees. The 25 ps
+figures are the ss_cold tone of the clean-clone run of 8c7d4dd (the same circuit), the others
+are `signoff sim signoff/maksin.toml tone --corner ss_cold` on copies with the step or the
+option edited, with wall times from `time` on a machine running four to eight jobs. The
+review of release 0.4 had read 0.471% and 0.564% at 25 ps and 12.5 ps on ss_cold, so the
+12.5 ps figure held while the circuit changed and the 25 ps figure moved.
 
 On the circuit of release 0.3, with the extracted array, halving 25 ps moved the span by
-0.004% and HD3 by 0.1 dB, within the aim, so the tone bench runs at 25 ps. The 25 ps run is the
+0.004% and HD3 by 0.1 dB, within the aim, so the tone bench ran at 25 ps up to release 0.4.1. The 25 ps run is the
 sign-off run's ss_cold tone, and the 12.5 ps run is the same deck with the step halved
 (`signoff sim signoff/maksin.toml tone --corner ss_cold`, step edited in a copy). On the second
 schematic circuit halving had moved the span by 0.33%, so the check belongs to each state of
