@@ -7,11 +7,11 @@ Maksin cell pulses behind a few real slices of the line
 .include ../cells/tap_slice.sp
 
 * 100 MHz clock through 50 ohm into the receiver, vc trimmed for T/64 a stage
-.param vcx=1.0
 vsupply vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
 iref refsupply iref 20u
-vvc vc 0 {vcx}
+vvc vc 0 0.8
+btemp celsius 0 v=temper
 vclk clksource 0 pulse(0 {vdd} 0.4n 100p 100p 4.9n 10n)
 rclk clksource clk 50
 xclkrx vdd 0 clk clk0 clkrx
@@ -123,48 +123,77 @@ c9onb xs9.onb 0 3.2f
 .control
 set num_threads=1
 
-* secant search of vc for 8 stages in T/8 (tap 0 to tap 8, both rising), on the line's speed
-set va = 1.0
-set vb = 0.8
-alterparam vcx = $va
-reset
-tran 5p 24n 0 5p
-meas tran supply find v(vdd) at=1n
+* supply, temperature and threshold of this run
+op
+let supply = v(vdd)
+let temperature = v(celsius)
 let half = supply/2
 set threshold = "$&half"
 set vtop = "$&supply"
-meas tran t0 when v(tap0)=$threshold rise=2
-meas tran t8 when v(tap8)=$threshold rise=2
-let speed = 1/(t8 - t0)
-set sa = "$&speed"
-foreach pass 1 2 3 4
-  alterparam vcx = $vb
-  reset
-  tran 5p 24n 0 5p
-  meas tran t0 when v(tap0)=$threshold rise=2
-  meas tran t8 when v(tap8)=$threshold rise=2
+
+* vc for 8 stages in T/8 (tap 0 to tap 8, both rising) by supply and temperature, from
+* this bench's trims at the five corners
+let guess = 0.8
+if abs(temperature - 27) < 1
+  if abs(supply - 1.8) < 0.01
+    let guess = 0.734994
+  end
+end
+if abs(temperature + 40) < 1
+  if abs(supply - 1.62) < 0.01
+    let guess = 0.879345
+  end
+  if abs(supply - 1.98) < 0.01
+    let guess = 0.730678
+  end
+end
+if abs(temperature - 125) < 1
+  if abs(supply - 1.62) < 0.01
+    let guess = 0.769683
+  end
+  if abs(supply - 1.98) < 0.01
+    let guess = 0.647584
+  end
+end
+
+* Search of vc to within 0.05 ps of 1.25 ns, on the line's speed, from the guess by a typical
+* slope of 2.7/V in relative speed and by secant after. Every run is the settled run, whose
+* judged period starts at 20 ns just before a clock edge, so the run that lands is kept.
+set vnow = "$&guess"
+set trimmed = 0
+foreach pass 1 2 3 4 5 6
+  alter vvc dc = $vnow
+  tran 5p 44n 0 5p
+  let t0 = 0
+  let t8 = 1
+  meas tran t0 when v(tap0)=$threshold rise=3
+  meas tran t8 when v(tap8)=$threshold rise=3
+  if abs(t8 - t0 - 1.25e-9) < 0.05e-12
+    set trimmed = 1
+    break
+  end
   let speed = 1/(t8 - t0)
-  set sb = "$&speed"
-  let next = $vb + (8e8 - $sb)*($vb - $va)/($sb - $sa)
+  if $pass = 1
+    let next = $vnow - (speed*1.25e-9 - 1)/2.7
+  else
+    let next = $vnow - (speed - 8e8)*($vnow - $vlast)/(speed - $slast)
+  end
   if next < 0.3
     let next = 0.3
   end
   if next > $vtop
     let next = $vtop
   end
-  set va = $vb
-  set sa = $sb
-  set vb = "$&next"
+  set vlast = $vnow
+  set slast = "$&speed"
+  set vnow = "$&next"
 end
-
-* settled run; the judged period starts at 20 ns, just before a clock edge
-alterparam vcx = $vb
-reset
-tran 5p 44n 0 5p
-meas tran t0 when v(tap0)=$threshold rise=3
-meas tran t8 when v(tap8)=$threshold rise=3
 let trim_error_pct = ((t8 - t0)/1.25e-9 - 1)*100
 let failed = 0
+if $trimmed = 0
+  echo "pulse: no vc within 0.05 ps of 1.25 ns in six runs"
+  let failed = 1
+end
 let start = 20e-9
 let period = 10e-9
 
@@ -301,8 +330,9 @@ if failed = 0
   let line_odd_ps = line_odd
   let threshold_even_ps = threshold_even
   let threshold_odd_ps = threshold_odd
-  let vc_trim_v = $vb
-  print pulse_even_ps pulse_odd_ps unselected_charge_fc pulse_total_even_ps pulse_total_odd_ps receiver_share_ps line_even_ps line_odd_ps threshold_even_ps threshold_odd_ps trim_error_pct vc_trim_v
+  let vc_trim_v = $vnow
+  let trim_runs = $pass
+  print pulse_even_ps pulse_odd_ps unselected_charge_fc pulse_total_even_ps pulse_total_odd_ps receiver_share_ps line_even_ps line_odd_ps threshold_even_ps threshold_odd_ps trim_error_pct vc_trim_v trim_runs
 else
   echo "pulse: a crossing was not found"
 end
