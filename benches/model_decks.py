@@ -63,8 +63,8 @@ def ngspice(folder, deck, wanted=()):
     name = os.path.splitext(os.path.basename(deck))[0]
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
     with open(log) as handle:
         text = handle.read()
     if result.returncode != 0:
