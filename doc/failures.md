@@ -353,3 +353,10 @@ a good answer (676 ohm, as without the warning), but the bench counts any such l
 failed run. A node set on fb only moved the warning to another node of the line.
 Fix: the deck goes straight to gmin stepping (`option noopiter`), which gives the same load
 with no warning on that draw.
+
+## Yield bench lost a cell's current from its log
+A yield run at ss_hot failed with "currents of 31 cells, need 32". Most operating points of the
+cell loop start with gmin stepping, and ngspice wrote that note unbuffered to stderr while its
+stdout went block-buffered into the same log, so the note landed inside the line of cell 30.
+Fix: the block decks of the model and yield benches run ngspice with line-buffered stdout
+(`stdbuf -oL`), as signoff does for its own decks, so every printed line stays whole.
