@@ -106,9 +106,10 @@ the figures quoted come from the schematic in the sign-off run of this release.
      - A stage bench with no stated bias point could read its spread at vc = vdd, where the
        starving devices have more overdrive than at lock, and pass with too small a sigma.
      - moderate
-     - The stage bench trims vc in each sample so that the line spans T/2, as the loop does
-       (a secant search on the line's speed, four runs), and measures stage 16 at 1.62 V with
-       its delays scaled to that span.
+     - The stage bench runs a short line of eight schematic slices at a fixed vc for each
+       supply and temperature, which puts it within 0.1% of T/64 a stage without mismatch, as
+       the loop does. Stage 4 is judged against the mean of the other stages, so the bias
+       mirrors' common mismatch drops out of its spread.
      - rows stage_rise_mismatch and stage_fall_mismatch
 
 Review of the first release
