@@ -67,7 +67,7 @@ def run():
 
     # one array, its edges at the trimmed vc and each cell's current
     trim = decks.ngspice(folder, decks.deck("array_mismatch.sp"),
-                        ["vc_trim_v", "trim_span_error_pct"])
+                        ["vc_trim_v", "trim_span_error_pct", "trim_runs"])
     record = os.path.join(folder, "array_mismatch.dat")
     timing = decks.array_timing(record, vdd, cycles=2, mask=ALL_CELLS)
     weight, conductance = cell_currents(os.path.join(folder, "array_mismatch.log"))
@@ -99,6 +99,7 @@ def run():
         ("cell_sigma_pct", 100 * cell_sigma),
         ("vc_trim_v", trim["vc_trim_v"]),
         ("trim_span_error_pct", trim["trim_span_error_pct"]),
+        ("trim_runs", trim["trim_runs"]),
     ])
 
 
