@@ -10,7 +10,8 @@ Maksin cell pulses behind a few real slices of the line
 vsupply vdd 0 {vdd}
 vrefsupply refsupply 0 {vdd}
 iref refsupply iref 20u
-vvc vc 0 0.8
+.param vcx=0.8
+vvc vc 0 {vcx}
 btemp celsius 0 v=temper
 vclk clksource 0 pulse(0 {vdd} 0.4n 100p 100p 4.9n 10n)
 rclk clksource clk 50
@@ -162,7 +163,8 @@ end
 set vnow = "$&guess"
 set trimmed = 0
 foreach pass 1 2 3 4 5 6
-  alter vvc dc = $vnow
+  alterparam vcx = $vnow
+  reset
   tran 5p 44n 0 5p
   let t0 = 0
   let t8 = 1
