@@ -382,3 +382,10 @@ of release 0.4 had seen 0.09% between 25 ps and 12.5 ps there, and release 0.3 0
 trtol to 1 at 25 ps read +0.239%, so the truncation-error control does not see the error, and
 only a smaller maximum step removes it.
 Fix: the tone bench runs at 12.5 ps. Its run costs about 1.65 times the 25 ps run.
+
+## Yield bench lost a cell's current from its log
+A yield run at ss_hot failed with "currents of 31 cells, need 32". Most operating points of the
+cell loop start with gmin stepping, and ngspice wrote that note unbuffered to stderr while its
+stdout went block-buffered into the same log, so the note landed inside the line of cell 30.
+Fix: the block decks of the model and yield benches run ngspice with line-buffered stdout
+(`stdbuf -oL`), as signoff does for its own decks, so every printed line stays whole.
