@@ -34,6 +34,8 @@ module maksin_model (
   real tap_fall_ps [0:STAGES];
   real gate_on_ps [0:CELLS-1];
   real gate_off_ps [0:CELLS-1];
+  real step_on_ps [0:CELLS-1];
+  real step_off_ps [0:CELLS-1];
   real weight_ua [0:CELLS-1];
   real gout_us [0:CELLS-1];
 
@@ -64,16 +66,18 @@ module maksin_model (
   endtask
 
   // cell timing
+  // A cell's edge is placed at its on/onb crossing (gate term) plus the time from that
+  // crossing to the ideal step that carries the same charge into out (step term).
   function automatic real span_factor();
     return 1.0 + span_error_pct / 100.0;
   endfunction
 
   function automatic real on_ps(input int k);
-    return rise_ps[k] * span_factor() + gate_on_ps[k];
+    return rise_ps[k] * span_factor() + gate_on_ps[k] + step_on_ps[k];
   endfunction
 
   function automatic real off_ps(input int k);
-    return duty * period_ps + fall_ps[k] * span_factor() + gate_off_ps[k];
+    return duty * period_ps + fall_ps[k] * span_factor() + gate_off_ps[k] + step_off_ps[k];
   endfunction
 
   // load node
@@ -119,6 +123,8 @@ module maksin_model (
     for (int k = 0; k < CELLS; k++) begin
       gate_on_ps[k] = 0.0;
       gate_off_ps[k] = 0.0;
+      step_on_ps[k] = 0.0;
+      step_off_ps[k] = 0.0;
       weight_ua[k] = 40.0;
       gout_us[k] = 0.0;
     end
@@ -141,7 +147,9 @@ module maksin_model (
   localparam int TAP_FALL_SLOT = TAP_RISE_SLOT + STAGES + 1;
   localparam int GATE_ON_SLOT = TAP_FALL_SLOT + STAGES + 1;
   localparam int GATE_OFF_SLOT = GATE_ON_SLOT + CELLS;
-  localparam int WEIGHT_SLOT = GATE_OFF_SLOT + CELLS;
+  localparam int STEP_ON_SLOT = GATE_OFF_SLOT + CELLS;
+  localparam int STEP_OFF_SLOT = STEP_ON_SLOT + CELLS;
+  localparam int WEIGHT_SLOT = STEP_OFF_SLOT + CELLS;
   localparam int GOUT_SLOT = WEIGHT_SLOT + CELLS;
   localparam int SLOTS = GOUT_SLOT + CELLS;
 
@@ -259,6 +267,8 @@ module maksin_model (
       else if (key == "tap_fall_ps") begin first = TAP_FALL_SLOT; entries = STAGES + 1; end
       else if (key == "gate_on_ps") first = GATE_ON_SLOT;
       else if (key == "gate_off_ps") first = GATE_OFF_SLOT;
+      else if (key == "step_on_ps") first = STEP_ON_SLOT;
+      else if (key == "step_off_ps") first = STEP_OFF_SLOT;
       else if (key == "weight_ua") first = WEIGHT_SLOT;
       else if (key == "gout_us") first = GOUT_SLOT;
     end
@@ -276,7 +286,9 @@ module maksin_model (
     if (slot < TAP_FALL_SLOT) return $sformatf("tap_rise_ps %0d", slot - TAP_RISE_SLOT);
     if (slot < GATE_ON_SLOT) return $sformatf("tap_fall_ps %0d", slot - TAP_FALL_SLOT);
     if (slot < GATE_OFF_SLOT) return $sformatf("gate_on_ps %0d", slot - GATE_ON_SLOT);
-    if (slot < WEIGHT_SLOT) return $sformatf("gate_off_ps %0d", slot - GATE_OFF_SLOT);
+    if (slot < STEP_ON_SLOT) return $sformatf("gate_off_ps %0d", slot - GATE_OFF_SLOT);
+    if (slot < STEP_OFF_SLOT) return $sformatf("step_on_ps %0d", slot - STEP_ON_SLOT);
+    if (slot < WEIGHT_SLOT) return $sformatf("step_off_ps %0d", slot - STEP_OFF_SLOT);
     if (slot < GOUT_SLOT) return $sformatf("weight_ua %0d", slot - WEIGHT_SLOT);
     return $sformatf("gout_us %0d", slot - GOUT_SLOT);
   endfunction
@@ -293,7 +305,9 @@ module maksin_model (
     else if (slot < TAP_FALL_SLOT) tap_rise_ps[slot - TAP_RISE_SLOT] = value;
     else if (slot < GATE_ON_SLOT) tap_fall_ps[slot - TAP_FALL_SLOT] = value;
     else if (slot < GATE_OFF_SLOT) gate_on_ps[slot - GATE_ON_SLOT] = value;
-    else if (slot < WEIGHT_SLOT) gate_off_ps[slot - GATE_OFF_SLOT] = value;
+    else if (slot < STEP_ON_SLOT) gate_off_ps[slot - GATE_OFF_SLOT] = value;
+    else if (slot < STEP_OFF_SLOT) step_on_ps[slot - STEP_ON_SLOT] = value;
+    else if (slot < WEIGHT_SLOT) step_off_ps[slot - STEP_OFF_SLOT] = value;
     else if (slot < GOUT_SLOT) weight_ua[slot - WEIGHT_SLOT] = value;
     else gout_us[slot - GOUT_SLOT] = value;
   endtask
