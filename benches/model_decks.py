@@ -18,6 +18,17 @@ MASK = 0x0B77DDA0
 TAPS = 33
 CELLS = 32
 
+# First guess of the trimmed vc for each supply and temperature, from the trims of the sign-off
+# corners; a supply or temperature not listed starts from the middle of the range.
+VC_GUESS = {(1.8, 27): 0.755, (1.62, -40): 0.928, (1.62, 125): 0.799, (1.98, -40): 0.757,
+            (1.98, 125): 0.654}
+VC_GUESS_DEFAULT = 0.8
+
+# Top-level nets of the loop run that are ports of maksin, and nets that are driven or are
+# left to the whole circuit's own operating point.
+MAKSIN_PORTS = {"clk", "iref"}
+NOT_STARTED = {"vdd", "refsupply", "clksource", "vcsource", "rst", "out", "outn", "0"}
+
 PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
 
 
@@ -50,6 +61,20 @@ def supply():
         return float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         raise RunError("SIGNOFF_VDD is not set to a number") from None
+
+
+def temperature():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise RunError("SIGNOFF_TEMP is not set to a number") from None
+
+
+def vc_guess(vdd, temp):
+    for (supply_v, temp_c), guess in VC_GUESS.items():
+        if abs(vdd - supply_v) < 1e-3 and abs(temp - temp_c) < 0.5:
+            return guess
+    return VC_GUESS_DEFAULT
 
 
 def write_inputs(folder, **values):
@@ -183,6 +208,166 @@ def array_timing(path, vdd, cycles=2, mask=MASK):
     return timing
 
 
+def gate_crossings(names, data, time):
+    """Every cell's on/onb crossings, sorted, as (time, cell, edge) with edge on or off."""
+    labelled = []
+    for k in range(CELLS):
+        drive = (column(names, data, f"v(xarray.xs{k}_on)")
+                 - column(names, data, f"v(xarray.xs{k}_onb)"))
+        labelled += [(at, k, "on") for at in rising_edges(time, drive, 0.0)]
+        labelled += [(at, k, "off") for at in falling_edges(time, drive, 0.0)]
+    labelled.sort()
+    return labelled
+
+
+def quiet_charges(path):
+    """Gate crossings of a record and the charge into out at the quiet points between them.
+
+    Every gate toggles whatever the mask, and each edge drives a displacement current into
+    out that nets to almost no charge, so the charge is read only midway between successive
+    crossings. The current into out is the negative of vout's.
+    """
+    names, data = read_record(path)
+    time = data[:, 0]
+    current = -column(names, data, "i(vout)")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    labelled = gate_crossings(names, data, time)
+    crossings = np.array([at for at, _, _ in labelled])
+    quiet = (crossings[1:] + crossings[:-1]) / 2
+    return labelled, quiet, np.interp(quiet, time, charge), time[-1]
+
+
+def step_times(quiet, held, steps):
+    """Charge-equivalent time of the current step at each crossing index in `steps`.
+
+    The quiet interval of crossing j runs from quiet[j - 1] to quiet[j]. A cell's step and its
+    overshoot lie within its own interval and the one on either side, so the step's charge is
+    taken over those three, and the levels before and after are the mean currents over the
+    next interval out on either side. The ideal step at s carries the same charge.
+    """
+    times = []
+    for index in steps:
+        if index < 3 or index > len(quiet) - 3:
+            raise MeasureError(f"step {index} has no quiet interval beside it")
+        start, stop = quiet[index - 2], quiet[index + 1]
+        before = (held[index - 2] - held[index - 3]) / (quiet[index - 2] - quiet[index - 3])
+        after = (held[index + 2] - held[index + 1]) / (quiet[index + 2] - quiet[index + 1])
+        carried = held[index + 1] - held[index - 2]
+        times.append((after * stop - before * start - carried) / (after - before))
+    return np.array(times)
+
+
+def cell_steps(path, cells, baseline, cycles=2):
+    """Step time less crossing, in ps, of each listed cell and edge over the last cycles.
+
+    The record `baseline` has no cell selected. Its charge, which the gates' edges leave on
+    out whatever the mask, is taken off at each quiet point, because a few tenths of a uA
+    that alternate between the intervals of even and odd gates would move a step by ps.
+    """
+    labelled, quiet, held, end = quiet_charges(path)
+    _, base_quiet, base_held, _ = quiet_charges(baseline)
+    nearest = np.clip(np.searchsorted(base_quiet, quiet), 1, len(base_quiet) - 1)
+    nearest -= (quiet - base_quiet[nearest - 1]) < (base_quiet[nearest] - quiet)
+    first = end - (cycles + 0.5) * PERIOD
+    chosen = [index for index, (at, k, _) in enumerate(labelled)
+              if k in cells and at >= first and 3 <= index <= len(quiet) - 3]
+    used = slice(min(chosen) - 3, max(chosen) + 3)
+    if np.max(np.abs(quiet[used] - base_quiet[nearest[used]])) > 20e-12:
+        raise MeasureError(f"the gate crossings of {path} and {baseline} do not match")
+    held = held - base_held[nearest]
+    steps = step_times(quiet, held, chosen)
+    read = {}
+    for index, step in zip(chosen, steps):
+        at, k, edge = labelled[index]
+        read.setdefault((k, edge), []).append(1e12 * (step - at))
+    for k in cells:
+        for edge in ("on", "off"):
+            if len(read.get((k, edge), [])) < cycles:
+                raise MeasureError(f"cell {k} has {len(read.get((k, edge), []))} {edge} steps "
+                                   f"in {path}, need {cycles}")
+    return {key: float(np.mean(values[-cycles:])) for key, values in read.items()}
+
+
+def step_terms(paths, baseline, cycles=2):
+    """Step time less the on/onb crossing, on and off, of every cell, in ps.
+
+    Record g of `paths` has every fourth cell selected from cell g on, so that the intervals
+    that a cell's step is read over hold no other cell's step.
+    """
+    terms = {"step_on_ps": np.full(CELLS, np.nan), "step_off_ps": np.full(CELLS, np.nan)}
+    for group, path in enumerate(paths):
+        read = cell_steps(path, range(group, CELLS, len(paths)), baseline, cycles)
+        for (k, edge), value in read.items():
+            terms[f"step_{edge}_ps"][k] = value
+    return terms
+
+
+def fill_by_parity(values, selected):
+    """Cells outside `selected` take the mean of the selected cells of their own parity."""
+    filled = np.array(values, dtype=float)
+    for parity in (0, 1):
+        read = [k for k in selected if k % 2 == parity]
+        if not read:
+            raise MeasureError(f"no selected cell of parity {parity}")
+        mean = float(np.mean(filled[read]))
+        for k in range(parity, CELLS, 2):
+            if k not in selected:
+                filled[k] = mean
+    return filled
+
+
+def read_raw_last(path):
+    """Names and last point of an ngspice binary rawfile of real vectors."""
+    with open(path, "rb") as handle:
+        header = b""
+        while not header.endswith(b"Binary:\n"):
+            line = handle.readline()
+            if not line:
+                raise MeasureError(f"{path} has no binary section")
+            header += line
+        lines = header.decode("ascii", "replace").splitlines()
+        count = points = None
+        names = []
+        for number, line in enumerate(lines):
+            if line.startswith("No. Variables:"):
+                count = int(line.split(":")[1])
+            elif line.startswith("No. Points:"):
+                points = int(line.split(":")[1])
+            elif line.startswith("Flags:") and "complex" in line:
+                raise MeasureError(f"{path} holds complex data")
+            elif line.startswith("Variables:"):
+                names = [entry.split()[1] for entry in lines[number + 1:number + 1 + count]]
+        if not count or not points or len(names) != count:
+            raise MeasureError(f"{path} has a garbled header")
+        start = handle.tell()
+        handle.seek(start + (points - 1) * count * 8)
+        last = np.frombuffer(handle.read(count * 8), dtype="<f8")
+    if len(last) != count:
+        raise MeasureError(f"{path} is cut short")
+    return names, last
+
+
+def write_start_state(raw, path, instance="xdut"):
+    """Initial conditions of the whole circuit from the loop run's last point."""
+    names, last = read_raw_last(raw)
+    lines = []
+    for name, value in zip(names, last):
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        if node in NOT_STARTED or "#" in node or re.fullmatch(r"en\d+", node):
+            continue
+        if not math.isfinite(value):
+            raise MeasureError(f"{raw}: {node} is {value}")
+        target = node if node in MAKSIN_PORTS else f"{instance}.{node}"
+        lines.append(f".ic v({target})={value:.9g}")
+    if len(lines) < 100:
+        raise MeasureError(f"{raw} holds only {len(lines)} nodes")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return len(lines)
+
+
 def loop_spans(path, vdd):
     """Span and tap 0 high time of every whole cycle of the loop record."""
     names, data = read_record(path)
@@ -208,7 +393,10 @@ def loop_spans(path, vdd):
 
 def write_parameters(path, vdd, timing, duty, span_error_pct, load_ohm, load_pf,
                      out_level_v, weight_ua, gout_us):
-    """The model's parameter file. Weights and conductances are one value or one per cell."""
+    """The model's parameter file. Weights and conductances are one value or one per cell.
+
+    Step terms not in `timing` are written as zero, the ideal step at the crossing.
+    """
     weights = np.broadcast_to(np.asarray(weight_ua, dtype=float), (CELLS,))
     conductances = np.broadcast_to(np.asarray(gout_us, dtype=float), (CELLS,))
     lines = [f"period_ns {PERIOD * 1e9:.6g}", f"duty {duty:.6f}",
@@ -222,6 +410,9 @@ def write_parameters(path, vdd, timing, duty, span_error_pct, load_ohm, load_pf,
         lines += [f"{key} {k} {timing[key][k]:.4f}" for k in range(TAPS)]
     for key in ("gate_on_ps", "gate_off_ps"):
         lines += [f"{key} {k} {timing[key][k]:.4f}" for k in range(CELLS)]
+    for key in ("step_on_ps", "step_off_ps"):
+        values = timing.get(key, np.zeros(CELLS))
+        lines += [f"{key} {k} {values[k]:.4f}" for k in range(CELLS)]
     lines += [f"weight_ua {k} {weights[k]:.6g}" for k in range(CELLS)]
     lines += [f"gout_us {k} {conductances[k]:.6g}" for k in range(CELLS)]
     with open(path, "w") as handle:

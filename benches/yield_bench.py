@@ -79,7 +79,8 @@ def run():
     load = decks.ngspice(folder, decks.deck("load.sp"), ["load_ohm", "load_pf"])
 
     # Each draw adds fresh mismatch to this array's own tap times and weights, so the array's
-    # mismatch is counted twice and the yield reads low rather than high.
+    # mismatch is counted twice and the yield reads low rather than high. The step terms are
+    # left ideal (zero) here, because the yield bench records no out current.
     parameters = os.path.join(folder, "model_parameters.txt")
     decks.write_parameters(parameters, vdd, timing, 0.5, SPAN_ERROR_PCT, load["load_ohm"],
                            load["load_pf"], vdd - 0.27, weight, conductance)

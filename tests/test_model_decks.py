@@ -194,12 +194,100 @@ def test_span_drift_is_the_fitted_change_over_the_judged_cycles():
     assert model_bench.fitted_drift_pct(ripple) == pytest.approx(0.04, abs=0.015)
 
 
-def test_unsettled_whole_circuit_fails():
-    model_bench.check_settled(0.049)
-    model_bench.check_settled(-0.049)
-    for drift in (0.051, -0.2, float("nan")):
+def test_unsettled_span_fails():
+    def figures(drift, ripple):
+        return {"span_drift_pct": drift, "span_ripple_pct": ripple}
+    model_bench.check_settled("loop run", figures(0.049, 0.049), 8)
+    model_bench.check_settled("loop run", figures(-0.049, 0.0), 8)
+    for drift, ripple in ((0.051, 0.0), (-0.2, 0.0), (float("nan"), 0.0), (0.0, 0.051),
+                          (0.0, float("nan"))):
         with pytest.raises(decks.RunError):
-            model_bench.check_settled(drift)
+            model_bench.check_settled("whole circuit", figures(drift, ripple), 16)
+
+
+def smooth_step(time, at, width, level):
+    return level / (1 + np.exp(np.clip(-(time - at) / width, -50, 50)))
+
+
+def test_step_times_of_rising_and_falling_steps():
+    # steps of both signs on a standing current, three gate crossings between each two
+    time = np.arange(0, 2e-9, 0.5e-12)
+    steps = [0.5e-9, 0.8e-9, 1.1e-9, 1.4e-9]
+    levels = [40e-6, 41e-6, -40e-6, 39e-6]
+    current = 5e-6 + sum(smooth_step(time, at, 8e-12, level) for at, level in zip(steps, levels))
+    gates = np.array([0.05, 0.12, 0.2, 0.27, 0.35, 0.42, 0.58, 0.65, 0.73, 0.87, 0.95, 1.03,
+                      1.17, 1.25, 1.33, 1.47, 1.55, 1.62, 1.7, 1.77, 1.85]) * 1e-9
+    crossings = np.sort(np.concatenate([np.array(steps) - 3e-12, gates]))
+    quiet = (crossings[1:] + crossings[:-1]) / 2
+    charge = np.concatenate([[0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    indices = [int(np.argmin(abs(crossings - at + 3e-12))) for at in steps]
+    found = decks.step_times(quiet, np.interp(quiet, time, charge), indices)
+    assert found == pytest.approx(steps, abs=0.05e-12)
+
+
+def step_record(path, group, step_on, step_off, gate_on=170e-12, cycles=4):
+    """Crossings and out current of every fourth cell from `group` on, taps 156.25 ps apart."""
+    time = np.arange(0, cycles * PERIOD + 0.4e-9, 1e-12)
+    names, columns, current = [], [time], np.full_like(time, 2e-6)
+    for k in range(32):
+        ons = [0.5e-9 + n * PERIOD + k * 156.25e-12 + gate_on for n in range(-1, cycles + 1)]
+        offs = [on + PERIOD / 2 for on in ons]
+        drive = square(time, ons, offs)
+        names += [f"v(xarray.xs{k}_on)", f"v(xarray.xs{k}_onb)"]
+        columns += [drive, VDD - drive]
+
+        # every gate's edge drives a current into out for 15 ps and takes it back over the next
+        # 15 ps, and odd gates leave a little charge that even gates take back
+        for at in ons + offs:
+            current += (0.3e-6 * (-1) ** k) * np.clip((time - at - 40e-12) / 1e-12, 0, 1) * (time < at + 120e-12)
+            current += 20e-6 * (np.clip((time - at + 15e-12) / 15e-12, 0, 1)
+                                - 2 * np.clip((time - at) / 15e-12, 0, 1)
+                                + np.clip((time - at - 15e-12) / 15e-12, 0, 1))
+        if group is not None and k % 4 == group:
+            for on, off in zip(ons, offs):
+                current += smooth_step(time, on + step_on[k], 10e-12, 40e-6)
+                current -= smooth_step(time, off + step_off[k], 10e-12, 40e-6)
+    write(path, ["i(vout)"] + names, [time, -current] + columns[1:])
+
+
+def test_step_terms_of_every_cell_and_edge(tmp_path):
+    cells = np.arange(32)
+    step_on = np.where(cells % 2, -6e-12, 9e-12) + 0.1e-12 * cells
+    step_off = np.where(cells % 2, 11e-12, -4e-12)
+    paths = [tmp_path / f"step_{group}.dat" for group in range(4)]
+    for group, path in enumerate(paths):
+        step_record(path, group, step_on, step_off)
+    step_record(tmp_path / "step_4.dat", None, step_on, step_off)
+    terms = decks.step_terms([str(path) for path in paths], str(tmp_path / "step_4.dat"))
+    assert terms["step_on_ps"] == pytest.approx(1e12 * step_on, abs=0.1)
+    assert terms["step_off_ps"] == pytest.approx(1e12 * step_off, abs=0.1)
+    filled = decks.fill_by_parity(terms["step_on_ps"], [5, 7, 8, 10])
+    assert filled[[0, 1, 5, 8]] == pytest.approx([1e12 * (step_on[8] + step_on[10]) / 2,
+                                                  1e12 * (step_on[5] + step_on[7]) / 2,
+                                                  1e12 * step_on[5], 1e12 * step_on[8]], abs=0.1)
+
+
+def test_start_state_from_the_loop_run(tmp_path):
+    names = ["time", "v(vc)", "v(xarray.tap3)", "v(clk)", "v(out)", "v(en5)", "i(vout)",
+             "v(vdd)"] + [f"v(xarray.n{k})" for k in range(120)]
+    points = np.arange(3 * len(names), dtype=float).reshape(3, len(names))
+    header = ["Title: loop", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", "No. Points: 3", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    raw = tmp_path / "loop_state.raw"
+    raw.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + points.astype("<f8").tobytes())
+    count = decks.write_start_state(str(raw), str(tmp_path / "state.spice"))
+    lines = (tmp_path / "state.spice").read_text().splitlines()
+    assert count == 123 and len(lines) == 123
+    last = points[-1]
+    assert lines[0] == f".ic v(xdut.vc)={last[1]:.9g}"
+    assert lines[1] == f".ic v(xdut.xarray.tap3)={last[2]:.9g}"
+    assert lines[2] == f".ic v(clk)={last[3]:.9g}"
+
+
+def test_trim_guess_by_supply_and_temperature():
+    assert decks.vc_guess(1.8, 27) == decks.VC_GUESS[(1.8, 27)]
+    assert decks.vc_guess(1.7, 0) == decks.VC_GUESS_DEFAULT
 
 
 def test_parameter_file_has_every_key(tmp_path):
@@ -211,6 +299,7 @@ def test_parameter_file_has_every_key(tmp_path):
     keys = [line.split()[0] for line in path.read_text().splitlines()]
     assert keys.count("tap_rise_ps") == 33 and keys.count("weight_ua") == 32
     assert "span_error_pct -0.250000" in path.read_text()
+    assert keys.count("step_on_ps") == 32 and "step_off_ps 31 0.0000" in path.read_text()
     del timing["clock_to_tap0_ps"]
     with pytest.raises(MeasureError):
         decks.write_parameters(str(path), VDD, timing, 0.5, 0, 812, 1.22, 1.53, 40.1, 0.008)

@@ -1,4 +1,4 @@
-Maksin whole circuit started near lock, for the model comparison
+Maksin whole circuit started from the locked loop's state, for the model comparison
 .include signoff_header.spice
 .include signoff_cells.spice
 .include ../../cells/maksin.sp
@@ -54,13 +54,9 @@ xdut vdd 0 clk iref rst tri en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en
 cload out 0 1p
 cloadn outn 0 1p
 
-* The run starts with vc near lock and the detector armed and idle, in place of a reset,
-* because reset would pull vc to vdd. The up flip-flop's clock (refd) is high at the start,
-* where its latch has two states, so its inner nodes are set too or it may start set.
-.ic v(xdut.vc)={vc_start} v(xdut.xpfd.arm)={vdd} v(xdut.xpfd.xarm.qb)=0
-.ic v(xdut.up)=0 v(xdut.xpfd.xup.qb)={vdd} v(xdut.xpfd.xup.n1)=0 v(xdut.xpfd.xup.n2)={vdd}
-+ v(xdut.xpfd.xup.n3)=0 v(xdut.xpfd.xup.n4)={vdd}
-.ic v(xdut.dn)=0 v(xdut.xpfd.xdn.qb)={vdd}
+* Every node but out and outn starts where the loop run ended, at a rising clock edge as here,
+* so the line, vc, the detector's latches and the bias start locked and in phase.
+.include loop_state.spice
 
 * A guess for the outputs, without which the operating point starts from a singular matrix
 * at outn and falls back on gmin stepping.
