@@ -10,7 +10,7 @@ import numpy as np
 import model_decks as decks
 from tone_measure import cycle_spans, dbc, harmonics, read_record, rising_edges, settled_spans
 
-# The loop run starts at the array's trim and is read over its last eight cycles, and the whole
+# The loop run starts near its lock and is read over its last eight cycles, and the whole
 # circuit starts from the loop run's last state. Both spans must hold within 0.05% of T/2 over
 # the cycles read, by fitted drift and by peak-to-peak, and the two means must agree within
 # 0.05% of T/2 over the same number of cycles, or the model's span input would not be the
@@ -113,8 +113,9 @@ def run_decks(folder, vdd, times):
         return result
 
     # trim, edge and step records and the locked loop, on one load of the extracted array
-    decks.write_inputs(folder, vc_guess=decks.vc_guess(vdd, decks.temperature()),
-                       cycles=LOOP_CYCLES)
+    temp = decks.temperature()
+    decks.write_inputs(folder, vc_guess=decks.vc_guess(vdd, temp),
+                       vc_loop=decks.vc_lock(vdd, temp), cycles=LOOP_CYCLES)
     trim = timed("array_loop", lambda: decks.ngspice(folder, decks.deck("array_loop.sp"),
                                                      ["vc_trim_v", "trim_span_error_pct"]))
     timing = decks.array_timing(os.path.join(folder, "array_timing.dat"), vdd)

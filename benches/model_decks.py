@@ -24,6 +24,12 @@ VC_GUESS = {(1.8, 27): 0.755, (1.62, -40): 0.928, (1.62, 125): 0.799, (1.98, -40
             (1.98, 125): 0.654}
 VC_GUESS_DEFAULT = 0.8
 
+# vc at the loop's lock for each supply and temperature, where the loop run starts. From the
+# trim the loop needs more than 20 cycles to settle on ss_hot, where it removes only about 12%
+# of a span error a cycle. A supply or temperature not listed starts at the trim.
+VC_LOCK = {(1.8, 27): 0.7530, (1.62, -40): 0.9275, (1.62, 125): 0.7950, (1.98, -40): 0.7561,
+           (1.98, 125): 0.6525}
+
 # Top-level nets of the loop run that are ports of maksin, and nets that are driven or are
 # left to the whole circuit's own operating point.
 MAKSIN_PORTS = {"clk", "iref"}
@@ -70,11 +76,20 @@ def temperature():
         raise RunError("SIGNOFF_TEMP is not set to a number") from None
 
 
-def vc_guess(vdd, temp):
-    for (supply_v, temp_c), guess in VC_GUESS.items():
+def by_corner(table, vdd, temp, default):
+    for (supply_v, temp_c), value in table.items():
         if abs(vdd - supply_v) < 1e-3 and abs(temp - temp_c) < 0.5:
-            return guess
-    return VC_GUESS_DEFAULT
+            return value
+    return default
+
+
+def vc_guess(vdd, temp):
+    return by_corner(VC_GUESS, vdd, temp, VC_GUESS_DEFAULT)
+
+
+def vc_lock(vdd, temp):
+    """vc where the loop run starts, or 0 for the trim."""
+    return by_corner(VC_LOCK, vdd, temp, 0.0)
 
 
 def write_inputs(folder, **values):

@@ -288,6 +288,8 @@ def test_start_state_from_the_loop_run(tmp_path):
 def test_trim_guess_by_supply_and_temperature():
     assert decks.vc_guess(1.8, 27) == decks.VC_GUESS[(1.8, 27)]
     assert decks.vc_guess(1.7, 0) == decks.VC_GUESS_DEFAULT
+    assert decks.vc_lock(1.62, 125) == decks.VC_LOCK[(1.62, 125)]
+    assert decks.vc_lock(1.7, 0) == 0
 
 
 def test_parameter_file_has_every_key(tmp_path):

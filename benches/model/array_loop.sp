@@ -71,7 +71,7 @@ cref ref 0 10f
 cfb fb 0 10f
 cvc vc 0 5f
 
-* The loop starts with vc at the trim and the detector armed and idle, in place of a reset,
+* The loop starts with vc set and the detector armed and idle, in place of a reset,
 * because reset would pull vc to vdd. The up flip-flop's clock (refd) is high at the start,
 * where its latch has two states, so its inner nodes are set too or it may start set.
 .ic v(vc)={vcx} v(xpfd.arm)={vdd} v(xpfd.xarm.qb)=0
@@ -80,6 +80,7 @@ cvc vc 0 5f
 .ic v(dn)=0 v(xpfd.xdn.qb)={vdd}
 .csparam vc_first={vc_guess}
 .csparam loop_stop={cycles*10n + 0.4n}
+.csparam loop_vc={vc_loop}
 
 .control
 set num_threads=1
@@ -218,8 +219,12 @@ foreach group 0 1 2 3 4
   destroy all
 end
 
-* Locked loop started at the trim, every node saved for the whole circuit's start. It stops
-* exactly at a rising clock edge, where the whole circuit's clock starts.
+* Locked loop started at the bench's vc at lock for this supply and temperature, or else at the
+* trim, every node saved for the whole circuit's start. It stops exactly at a rising clock edge,
+* where the whole circuit's clock starts.
+if loop_vc > 0
+  alterparam vcx = $&loop_vc
+end
 alterparam rvc = 1e12
 reset
 delete all
