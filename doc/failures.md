@@ -353,3 +353,13 @@ a good answer (676 ohm, as without the warning), but the bench counts any such l
 failed run. A node set on fb only moved the warning to another node of the line.
 Fix: the deck goes straight to gmin stepping (`option noopiter`), which gives the same load
 with no warning on that draw.
+
+## Model bench's loop run not settled on ss_hot
+With the loop run judged by its drift and peak-to-peak, the model bench failed on ss_hot in a
+signoff sim run of all five corners (commit 828ea85): over its last eight of 20 cycles the
+loop's span drifted 0.075% of T/2 and varied 0.076% peak to peak, against 0.05%. The loop
+started at the array's trim, 4 mV above its vc at lock, and on ss_hot it removes only about
+12% of a span error a cycle, so the span was still creeping towards its lock at +0.38%.
+Fix: the loop run starts at a vc near lock, from a table keyed on supply and temperature. On
+ss_hot its span then varied 0.004% over the same cycles (one signoff sim run of the model
+bench at ss_hot).
