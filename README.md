@@ -123,8 +123,31 @@ short locked loop of receiver, array, detector and pump), runs the model, and ru
 circuit from the loop deck's lock state, failing unless its span drifts at most 0.05% of T/2
 over the 16 judged cycles. With the nand gone the model's HD3 agrees with the transistors within
 1 dB at every corner, where release 0.4 read 4.8 dB on ss_hot; the model still has no term for
-the pulses' remaining even and odd shares. The yield bench reads the stage and cell spreads from
-one extracted array with its mismatch in each sample and draws 1000 model instances from them.
+the pulses' remaining even and odd shares.
+
+After that run the model gained a step term for each cell's on and off edges, the time from its
+on/onb crossing to the ideal step that carries the same charge into out, read at each corner
+from the current into out with every fourth cell selected (datasheet, "The model"). The model
+bench now runs the array's trim, its edge and step records and the locked loop in one ngspice
+session, starts the whole circuit from every node of the loop's last state with four start
+cycles, and judges both spans' drift and peak-to-peak and their agreement before it prints. One
+signoff sim run of the model bench at all five corners on 2 cores gave:
+
+| Corner | Model HD3 (dBc) | Transistors (dBc) | model_hd3 (dB) | Of it, span and duty (dB) | Processor time (s) |
+|---|---|---|---|---|---|
+| tt | -55.17 | -55.27 | +0.10 | -0.02 | 425 |
+| ss_cold | -61.67 | -61.73 | +0.06 | -0.05 | 446 |
+| ss_hot | -58.64 | -59.70 | +1.06 | -0.01 | 379 |
+| ff_cold | -52.59 | -52.70 | +0.11 | -0.01 | 492 |
+| ff_hot | -53.64 | -53.86 | +0.23 | -0.03 | 454 |
+
+Every edge term is measured there. The processor time is that of the bench's decks, against 9
+to 13 minutes a corner in the clean-clone run, and the run took 21 minutes of wall time. The
+model's HD2 now reads within 5 dB of the transistors' at every corner (-58.9 against -54.7
+dBc at tt), where it read about 10 dB below them.
+
+In the clean-clone run the yield bench read the stage and cell spreads from one extracted array
+with its mismatch in each sample and drew 1000 model instances from them.
 Six planted faults, each a patch that CI applies to a copy, were all caught in that run: the
 degeneration resistor ten times short (loop_gain), the charge pump's up switch ten times wide
 (detector_offset), the pump's current mirrored from the cells' bias (loop_bias_kick), the

@@ -135,25 +135,59 @@ arrays).
 ## The model
 
 `model/maksin_model.sv` is a real-number SystemVerilog model that runs in Verilator and Icarus.
-Cell k turns on at tap_rise(k) (1 + e) + gate_on(k) after tap 0's rising edge and off at
-d T + tap_fall(k) (1 + e) + gate_off(k), where e is the span error and d tap 0's duty. While it
-is on it draws its weight plus its output conductance times out's distance from the level at
-which the weight was taken. The load follows C dv/dt = (vdd - v)/R - sum of the cell currents,
-which the model integrates exactly between events, and HD2, HD3 and HD5 come from the Fourier
-integral of the last 16 of 24 cycles. At each corner the model bench measures its inputs with
-short decks through the corner's models: the extracted array at its trimmed vc for the tap and
-gate times (tap 32 scaled to T/2), one unit cell over the range of out, the load's resistance
-and capacitance from an AC run, and the span error and tap 0's duty from a short locked loop of
-receiver, array, detector and pump started near lock. It then runs the whole circuit for 28
-cycles from near lock and compares. The model has no term for the steering pair's unequal pulse
-lengths (about 60 ps longer for even cells and 35 ps shorter for odd ones in single-cell runs on the schematic), so its HD2 reads
-about 10 dB below the transistors' and is not compared.
+Cell k turns on at tap_rise(k) (1 + e) + gate_on(k) + step_on(k) after tap 0's rising edge and
+off at d T + tap_fall(k) (1 + e) + gate_off(k) + step_off(k), where e is the span error and d
+tap 0's duty. The gate terms place the edge at the cell's on/onb crossing, and the step terms
+add the time from that crossing to the ideal step that carries the same charge into out. While
+a cell is on it draws its weight plus its output conductance times out's distance from the
+level at which the weight was taken. The load follows C dv/dt = (vdd - v)/R - sum of the cell
+currents, which the model integrates exactly between events, and HD2, HD3 and HD5 come from the
+Fourier integral of the last 16 of 24 cycles.
+
+At each corner the model bench measures every input with short runs through the corner's
+models. One ngspice session holds the extracted array with the receiver, detector, pump and
+bias, wired as in the top level with out and outn held at their mean level. It trims vc for a
+5 ns span, starting from a first guess for the corner's supply and temperature, and records the
+tap and gate times at the trim (tap 32 scaled to T/2). It then records the current into out
+with every fourth cell selected (four runs) and with no cell selected, and last runs the locked
+loop for 20 cycles from a vc near its lock, taken from a table for the corner's supply and
+temperature, because on ss_hot the loop removes only about 12% of a span error a cycle. The
+span error and tap 0's duty are the mean of the loop's last eight cycles. The unit cell over the range of out, the load from an AC run and the
+detector's offset come from their own short decks. The whole circuit then starts from every
+node of the loop's last state (out and outn excepted) at a rising clock edge and runs 20
+cycles, of which the last 16 are judged.
+
+Every gate toggles whatever the mask, and each gate edge drives a displacement current into out
+that nets to almost no charge, so the step terms are read from the charge into out at the quiet
+points midway between successive gate crossings. The record with no cell selected is taken off
+first, because its quiet intervals still alternate by about 1 uA between even and odd gates. A
+cell's step and its overshoot lie within its own quiet interval and the one on either side,
+which is why every fourth cell is selected. The step's charge is taken over those three
+intervals, with the levels before and after read from the next interval out, and the step time
+is where an ideal step carries the same charge. At tt the four-group records agree with runs of
+cell 5 alone and cell 16 alone within 0.7 ps, and in those runs the result moves by less than 2
+ps when the window is widened to eight intervals on either side. The same window on the sine
+mask's own record is far off (cell 5 read +69 ps on and +90 ps off, against -14 ps and -36 ps
+alone), because there a cell's neighbours step inside it. Cells outside the mask take the mean
+of the mask's cells of their own parity, as for the gate terms. The charge that an unselected
+cell leaves (0.002 fC to 0.007 fC a half period in the pulse bench) has no term. At 0.007 fC on
+both edges of all 15 unselected cells it would add 19 nA at the third harmonic, against 1.1 uA
+in the cells' current at tt, and move HD3 by at most 0.14 dB.
+
+The bench fails unless the loop's and the whole circuit's spans each drift by at most 0.05% of
+T/2 (straight-line fit) and vary by at most 0.05% of T/2 peak to peak over the cycles read, and
+unless the two spans agree within 0.05% of T/2 over their last eight cycles. It prints the
+model's HD3 twice, with every edge term measured: with the loop's span and duty (hd3_dbc,
+which row model_hd3 judges) and with the whole circuit's own (circuit_span_hd3_dbc). The HD3
+error therefore splits into the error of those two inputs (hd3_input_error_db) and that of the
+edge terms (hd3_edge_error_db).
 
 For the yield each of the two samples a corner measures the rise and fall spread of the 32
 stages and the spread of the 32 cells in one extracted array with its mismatch, and draws 1000
 model instances from them. Each draw adds fresh mismatch to that array's own edges and currents,
 so the array's own mismatch counts twice, and it takes the span error at the span row's limit of
-+3%, so the yield reads low rather than high.
++3%, so the yield reads low rather than high. The yield's draws keep the step terms ideal
+(zero), because its bench records no current into out.
 
 ## Input conditions
 
