@@ -1,4 +1,4 @@
-Maksin whole circuit started near lock, for the model comparison
+Maksin whole circuit started from the locked loop's state, for the model comparison
 .include signoff_header.spice
 .include signoff_cells.spice
 .include ../../cells/maksin.sp
@@ -53,13 +53,9 @@ xdut vdd 0 clk iref rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 
 cload out 0 1p
 cloadn outn 0 1p
 
-* The run starts with vc near lock and the detector armed and idle, in place of a reset,
-* because reset would pull vc to vdd. The up flip-flop's clock (refd) is high at the start,
-* where its latch has two states, so its inner nodes are set too or it may start set.
-.ic v(xdut.vc)={vc_start} v(xdut.xpfd.arm)={vdd} v(xdut.xpfd.xarm.qb)=0
-.ic v(xdut.up)=0 v(xdut.xpfd.xup.qb)={vdd} v(xdut.xpfd.xup.n1)=0 v(xdut.xpfd.xup.n2)={vdd}
-+ v(xdut.xpfd.xup.n3)=0 v(xdut.xpfd.xup.n4)={vdd}
-.ic v(xdut.dn)=0 v(xdut.xpfd.xdn.qb)={vdd}
+* Every node but out and outn starts where the loop run ended, at a rising clock edge as here,
+* so the line, vc, the detector's latches and the bias start locked and in phase.
+.include loop_state.spice
 
 * A guess for the outputs, without which the operating point starts from a singular matrix
 * at outn and falls back on gmin stepping.
@@ -67,7 +63,7 @@ cloadn outn 0 1p
 
 .save v(xdut.xarray.tap0) v(xdut.xarray.tap32) v(out) v(xdut.vc)
 * same maximum step as the tone bench
-.tran 25p {cycles*10n} 0 25p
+.tran 12.5p {cycles*10n} 0 12.5p
 .control
 set num_threads=1
 run

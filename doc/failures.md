@@ -389,3 +389,13 @@ cell loop start with gmin stepping, and ngspice wrote that note unbuffered to st
 stdout went block-buffered into the same log, so the note landed inside the line of cell 30.
 Fix: the block decks of the model and yield benches run ngspice with line-buffered stdout
 (`stdbuf -oL`), as signoff does for its own decks, so every printed line stays whole.
+
+## Model bench's loop run not settled on ss_hot
+With the loop run judged by its drift and peak-to-peak, the model bench failed on ss_hot in a
+signoff sim run of all five corners (commit 828ea85): over its last eight of 20 cycles the
+loop's span drifted 0.075% of T/2 and varied 0.076% peak to peak, against 0.05%. The loop
+started at the array's trim, 4 mV above its vc at lock, and on ss_hot it removes only about
+12% of a span error a cycle, so the span was still creeping towards its lock at +0.38%.
+Fix: the loop run starts at a vc near lock, from a table keyed on supply and temperature. On
+ss_hot its span then varied 0.004% over the same cycles (one signoff sim run of the model
+bench at ss_hot).
