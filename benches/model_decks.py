@@ -24,11 +24,12 @@ VC_GUESS = {(1.8, 27): 0.755, (1.62, -40): 0.928, (1.62, 125): 0.799, (1.98, -40
             (1.98, 125): 0.654}
 VC_GUESS_DEFAULT = 0.8
 
-# vc at the loop's lock for each supply and temperature, where the loop run starts. From the
-# trim the loop needs more than 20 cycles to settle on ss_hot, where it removes only about 12%
-# of a span error a cycle. A supply or temperature not listed starts at the trim.
-VC_LOCK = {(1.8, 27): 0.7530, (1.62, -40): 0.9275, (1.62, 125): 0.7950, (1.98, -40): 0.7561,
-           (1.98, 125): 0.6525}
+# vc at the loop's lock for each supply and temperature, where the loop run starts, from the
+# loop runs at the 12.5 ps step. From the trim the loop needs more than 20 cycles to settle on
+# ss_hot, where it removes only about 12% of a span error a cycle. A supply or temperature not
+# listed starts at the trim.
+VC_LOCK = {(1.8, 27): 0.7469, (1.62, -40): 0.9134, (1.62, 125): 0.7819, (1.98, -40): 0.7520,
+           (1.98, 125): 0.6483}
 
 # Top-level nets of the loop run that are ports of maksin, and nets that are driven or are
 # left to the whole circuit's own operating point.
