@@ -66,9 +66,10 @@ the figures quoted come from the schematic in the sign-off run of this release.
    * - 8
      - An input duty of 48% gives a 4% span error and HD2 of -32 dBc.
      - moderate
-     - None in the circuit: the span follows the high time of tap 0 by design. The datasheet will
-       state the input duty that the tone tolerates.
-     - not run yet (listed in ``signoff/pending``)
+     - None in the circuit yet: the span follows the high time of tap 0 by design. The clock
+       duty run of release 0.3 read a span error of -3.35% at 48% and +4.54% at 52%, and the
+       span row holds from about 48.2% to 51.3%. Release 0.4.3 adds a duty-cycle corrector.
+     - the clock duty run in ``doc/runs.md`` (release 0.3)
    * - 9
      - Random rise and fall errors walk the duty of each tap away from 50%.
      - moderate
@@ -100,7 +101,8 @@ the figures quoted come from the schematic in the sign-off run of this release.
      - moderate
      - Every slice carries a ``tap_buffer``, so every tap sees the same load. The buffers of
        slices 0 and 32 drive ref and fb along two equal wires to the middle of the array's top
-       edge (24.8 fF each in the extracted array), and the other 31 drive nothing.
+       edge. Since release 0.4.2 the other 31 keep only the buffer's input stage, with a MIM
+       load on its output in place of the output stage that drove nothing.
      - the tone and array benches on the extracted array; LVS of the drawn array
    * - 14
      - A stage bench with no stated bias point could read its spread at vc = vdd, where the
@@ -134,10 +136,11 @@ on the extracted array unless the row says schematic.
        to 3.10% short at 10 ps to 20 ps, so the span row failed on a converged run and CI's
        figure depended on its step.
      - serious
-     - The tone bench runs at a 25 ps maximum step. On this release's circuit with the
-       extracted array, halving it moved the ss_cold span by 0.004% and HD3 by 0.1 dB, within
-       the 0.1% and 0.5 dB aimed at. The runs, and an earlier state of the circuit where 25 ps
-       was not enough, are in ``doc/runs.md``.
+     - The tone bench ran at a 25 ps maximum step up to release 0.4.1. On the circuit of
+       release 0.3 halving it moved the ss_cold span by 0.004% and HD3 by 0.1 dB, within the
+       0.1% and 0.5 dB aimed at. On the circuit of release 0.4.1 halving moved them by 0.29%
+       and 3.7 dB, so the bench runs at 12.5 ps from release 0.4.2 (row 37). The runs are in
+       ``doc/runs.md``.
      - the convergence runs in ``doc/runs.md``; row span at every corner
    * - 16
      - The pump's 1.5 fC a cycle explained only about 80 ps of the 136 ps short span on
@@ -221,13 +224,13 @@ on the extracted array unless the row says schematic.
      - With the extracted array, the model and yield benches, CI would pass 120 minutes on two
        cores.
      - serious
-     - CI is budgeted in core-minutes and written in the README. The stage, loop and array
-       benches trim with a secant search of four runs in place of a nine-run bisection. Every
-       sign-off simulation uses ngspice's KLU solver, which ran the tone bench at tt in 16.5
-       minutes against 28 with the default solver (one ``signoff sim`` run against the release 0.2
-       sign-off run, both on a shared machine), with the same figures to six digits. The
-       model bench's whole-circuit run starts near lock and lasts 28 cycles, and the yield bench
-       trims with three runs.
+     - CI was budgeted in core-minutes up to release 0.4.1 and is planned as a 2-core schedule
+       from release 0.4.2 (row 38). Every sign-off simulation uses ngspice's KLU solver, which
+       ran the tone bench at tt in 16.5 minutes against 28 with the default solver (one
+       ``signoff sim`` run against the release 0.2 sign-off run, both on a shared machine),
+       with the same figures to six digits. In release 0.3 the trims became secant searches of
+       four runs in place of a nine-run bisection; from release 0.4.2 they start from a
+       per-corner first guess and stop on their residual.
      - the README's CI figures
    * - 2.3
      - Once the array is listed with its layout, its children leave the cell list, so a deck
@@ -349,7 +352,8 @@ the extracted array unless the row says schematic; the README gives the sign-off
      - serious
      - The tone step stays at 25 ps. The model bench's whole circuit starts at its loop deck's
        lock and fails unless its span drifts at most 0.05% of T/2 over the judged cycles; four
-       start cycles drifted 0.41% on ff_hot and twelve 0.11%, so it now runs twenty. The new rows ride on short
+       start cycles drifted 0.41% on ff_hot and twelve 0.11%, so release 0.4.1 ran twenty.
+       Release 0.4.2 starts it from the loop run's last state with four (row 36). The new rows ride on short
        benches (cell_timing) and the new fault reruns that bench alone. The README's ledger
        gives the measured cost.
      - the ledger and the 2-core run in the README
@@ -445,3 +449,86 @@ schematic slices with the wire loads of the extracted array, the array bench the
      - The tap's only gate load stays one 0.84/0.42 um inverter, the same as the tap buffer's
        input stage.
      - rows dll_start, loop_floor_span, loop_gain
+
+The same review found the model short of a term and CI beyond a 2-core machine. Release 0.4.2
+answers both. Its figures are from the clean-clone run of 9bc463f that the README names,
+unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 35
+     - The model placed each cell's edge at its on/onb crossing and had no term for the time
+       from that crossing to the step that carries the same charge into out. It read HD3
+       4.8 dB better than the transistors on ss_hot and 1.4 to 2.8 dB better elsewhere (review
+       of release 0.4, clean-clone run of 0aa500c).
+     - serious
+     - Each cell has a step term, on and off, measured at every corner from the charge into
+       out in four records that select every fourth cell, less a record with none selected.
+       Cells outside the mask take their parity's mean. At tt the mean terms are -28.7 ps
+       (even, on), -11.5 ps (odd, on), -15.7 ps (even, off) and -35.5 ps (odd, off). The charge of
+       unselected cells (at most 0.007 fC) is worth at most 0.14 dB of HD3 and is left out.
+     - row model_hd3 at every corner; the model test of the edge terms
+   * - 36
+     - The model bench printed the loop deck's span drift without judging it and never
+       compared the loop deck's span with the whole circuit's, while a span input 0.4% off
+       moves HD3 by about 5 dB on ss_hot.
+     - serious
+     - The bench fails when the loop run or the whole circuit drifts or spans more than 0.05%
+       of T/2 peak to peak over its last 8 cycles, or when their spans differ by more than
+       0.05%. A second model run at the whole circuit's own span and duty splits the HD3
+       difference into input error and edge-term error. The whole circuit starts from the
+       loop run's last state with four start cycles.
+     - row model_hd3 (the bench fails before it prints)
+   * - 37
+     - On the circuit of release 0.4.1 the tone bench's 25 ps step read the ss_cold span
+       0.29% of T/2 short and HD3 3.7 dB low against 12.5 ps, while 12.5 ps and 6.25 ps agree
+       within 0.001% and 0.01 dB. trtol 1 at 25 ps did not move the span.
+     - serious
+     - The tone bench and the model bench's loop and whole circuit run at 12.5 ps.
+     - the step runs in ``doc/runs.md``
+   * - 38
+     - CI took 454 processor-minutes at review and would take about 220 minutes on 2 cores.
+     - serious
+     - Fewer devices: the select OR moved into the controller, which drives sel[31:0], and the
+       31 tap buffers that drive nothing keep their input stage with a MIM load in place of
+       the output stage, so the tone netlist holds 1058 transistors in place of 1318 and a
+       25 ps tone run at tt took 16 processor-minutes in place of 24. Trims start from a
+       per-corner first guess and stop on their residual, the stage rows come from a short
+       line, and the model bench runs its array decks in one ngspice session. The 12.5 ps
+       step of row 37 costs about 1.65 times a 25 ps run.
+     - the README's ledger and its 2-core run
+   * - 4.3
+     - A step term taken in a window between the neighbours' crossings mixes the neighbours'
+       terms where selected taps sit 156 ps apart.
+     - serious
+     - The records select every fourth cell, so each step is read in intervals free of other
+       cells' steps. Against single-cell runs of the extracted array of release 0.4.1 at tt
+       (25 ps step, one run outside CI) the method is
+       within 0.7 ps for cell 16 (with 15 and 17 selected in the sine) and cell 5; the window
+       on the sine record read +11.5/-20.3 ps and +69.4/+90.1 ps where the single-cell runs
+       read -28.9/-15.7 ps and -14.0/-36.4 ps (on/off).
+     - row model_hd3; the check was run once outside CI
+   * - 4.4
+     - The CI savings showed no run that finishes on 2 cores.
+     - serious
+     - As row 38. The last run of the release is timed under ``taskset -c 0,1``.
+     - the README's 2-core run
+   * - 4.5
+     - A one-stage mismatch deck has no line to compare against, and a one-slice yield deck
+       gives too few realisations.
+     - serious
+     - The stage bench runs eight schematic slices on one vcdl_bias at a fixed vc for each
+       supply and temperature and judges stage 4 against the mean of the others (over 30
+       samples at tt and 1.62 V, against 2.0% rise and 3.5% fall on the array in release
+       0.4.1; the figures of this release are in the README). The
+       yield bench keeps 32 stages and 32 cells a run and its nominal from the extracted
+       array, and its trim now stops within 0.25% of T/2, where the old one left up to 21% on
+       ff_hot.
+     - rows stage_rise_mismatch, stage_fall_mismatch and hd3_yield

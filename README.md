@@ -19,7 +19,11 @@ nand out of the tap gate, so every tap reaches its cell's steering pair through 
 and the crossing shaper whatever the mask, cancels the charge that the toggling pairs of
 unselected cells would put on the outputs, judges every cell's pulse at every corner behind real
 slices of the line, and gives the cells' feed headroom at 1.62 V (design review, "Review of
-release 0.4"). `doc/datasheet.md` is the datasheet; its tables are still release 0.3's.
+release 0.4"). Release 0.4.2 gives the model a step term for each cell's edges and judges the
+model bench's inputs, moves the select OR into the controller (the macro takes `sel[31:0]`),
+lets the 31 tap buffers that drive nothing give way to an equal load, runs the tone at a
+12.5 ps step, and plans CI as a 2-core schedule (design review, rows 35 to 38).
+`doc/datasheet.md` is the datasheet; its tables are still release 0.3's.
 
 ```
  clk --[clkrx]--clk0--[dummy]--[slice 0]--tap0--[slice 1]-- ... --[slice 31]--[slice 32]--tap32--[dummy]
@@ -159,12 +163,13 @@ array).
 
 ## Using it
 
-On a fresh machine of this project's kind (Debian with ngspice 45, Magic, netgen, KLayout,
-Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the
-sky130A PDK under `$PDK_ROOT` and `signoff` on the path):
+On a fresh machine of this project's kind (Debian with make, GNU patch, Python 3 with its venv
+module, g++, ngspice 45, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and `signoff` on the
+path; `make test` needs every one of them, and network access to PyPI for `build/venv`):
 
 ```
-make tone     # the whole circuit at typical with the extracted array, 130 cycles, about 25 minutes
+make tone     # the whole circuit at typical with the extracted array, 130 cycles at 12.5 ps, about 21 minutes
 make test     # what CI runs: the Python, RTL and model tests, the array's GDS, then signoff run on both configurations, 58 minutes on 8 cores
 ```
 
@@ -183,11 +188,11 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 `signoff/pending`, which CI prints, lists what is not met yet with its figure.
 
-CI (`.ci/run`) installs make, patch and python3-venv by apt where they are missing, creates
+CI (`.ci/run`) installs make, patch, g++ and python3-venv by apt where they are missing, creates
 `build/venv` with numpy, pytest, matplotlib and klayout from PyPI, checks that ngspice, signoff,
 Magic, netgen, KLayout, Verilator, Icarus, Yosys, OpenROAD, OpenROAD-flow-scripts and the PDK
-are present, and runs `make test`. It prints its wall time and the processor time of everything
-it ran.
+are present, and runs `make test`. On every exit, failed or not, it prints its wall time and the
+processor time of everything it ran.
 
 The clean-clone run named above took 58 minutes of wall time on 8 cores and 323
 processor-minutes. The ledger below is the wall time of each bench's run folders in that run;
