@@ -78,8 +78,9 @@ the figures quoted come from the schematic in the sign-off run of this release.
    * - 10
      - The plan undercounted the transistors and the run time.
      - moderate
-     - The circuit has 868 transistors. One 130-cycle tone run takes 6.5 to 11 minutes at a 50 ps
-       maximum step, and the five corners run side by side.
+     - In release 0.4.2 the tone netlist holds 1058 transistors, and one 130-cycle tone run
+       takes 19.5 to 35 minutes at its 12.5 ps maximum step on one core (clean-clone run of
+       9bc463f). CI is planned on 2 cores with the five tone runs first.
      - CI wall time in the README
    * - 11
      - The plan budgeted 5% spread per stage against the 3% rows.
@@ -291,9 +292,10 @@ the extracted array unless the row says schematic; the README gives the sign-off
      - Each tap drives only the first of two small inverters of its own gate, and a nand of the
        second with ``sel`` feeds the shaper, the same in every slice. With one inverter the
        Miller charge still reached the tap through its overlap (2.4 ps at tap 32, schematic);
-       with two the largest change between the sine mask and every tap selected is 0.52 ps,
-       the largest tap error against T/64 is 3.2 ps and the array alone reads HD3 of
-       -58.3 dBc (array bench).
+       with two the largest change between the sine mask and every tap selected was 0.52 ps
+       in release 0.4. Release 0.4.1 replaced the nand by a second inverter (row 31), and in
+       release 0.4.2 the largest change is 0.011 to 0.036 ps over the corners and the array
+       alone reads HD3 of -67.0 to -61.8 dBc (array bench, clean-clone run of 9bc463f).
      - row tap_change at every corner (array bench); the stage, loop, detector, array, model
        and yield decks apply the sine mask
    * - 26
