@@ -37,56 +37,63 @@ lets the 31 tap buffers that drive nothing give way to an equal load, runs the t
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 8c7d4dd on all 8 cores
-of this machine (`taskset -c 0-7`, empty HOME, nothing beside the clone; `signoff run` on
-`signoff/tap_array.toml` and `signoff/maksin.toml`), in ngspice 45. In the whole-circuit benches
-the array (delay line, tap gates, unit cells and tap buffers) is the netlist extracted from its
-layout, with capacitance only, and the other blocks (clock receiver, detector, charge pump, bias
-blocks and loads) are their schematics with estimated wire loads; signoff's own lines call such
-a run "on the schematic", because not every block is drawn. The pulse bench runs ten schematic
-slices with the wire loads of slice 16 of the extracted array. Typical is tt, 1.8 V, 27 C. The
-corners are ss at 1.62 V and ff at 1.98 V, each at -40 C and 125 C with the passives at the
-matching extreme. Worst figure over the five corners unless the row is at typical only. Later
-commits change only documents, one comment in `cells/tap_gate.sp` and the wording of the pending
-list.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 9bc463f on 2 cores of
+this machine (`taskset -c 0,1`, empty HOME, nothing beside the clone; `signoff run` on
+`signoff/tap_array.toml` and `signoff/maksin.toml`), in ngspice 45, unless a sentence names
+another run. In the whole-circuit benches the array (delay line, tap gates, unit cells, tap
+buffers and loads) is the netlist extracted from its layout, with capacitance only, and the
+other blocks (clock receiver, detector, charge pump, bias blocks and loads) are their schematics
+with estimated wire loads; signoff's own lines call such a run "on the schematic", because not
+every block is drawn. The pulse and stage benches run schematic slices with the wire loads of
+slice 16 of the extracted array. Typical is tt, 1.8 V, 27 C. The corners are ss at 1.62 V and ff
+at 1.98 V, each at -40 C and 125 C with the passives at the matching extreme. Worst figure over
+the five corners unless the row is at typical only. The tone bench runs at a 12.5 ps maximum
+step from this release, so its spans read 0.1% to 0.3% longer than release 0.4.1's 25 ps
+figures and its HD3 up to 3 dB worse (`doc/runs.md`, "Time step of the tone bench"). Later
+commits change only documents.
 
-That run ended SIGNOFF PASS on the array's configuration and SIGNOFF OPEN on the top level's, with
-three rows on the pending list: pulse_even, pulse_odd and dump_tracking, each with three
-recorded attempts in `doc/failures.md`. Only SIGNOFF PASS is signed off, so this release is not.
+That run ended SIGNOFF PASS on the array's configuration and SIGNOFF FAIL on the top level's.
+Besides the three rows on the pending list (pulse_even, pulse_odd and dump_tracking, each with
+three recorded attempts in `doc/failures.md`), hd3_yield was not measured: six of its ten runs
+stopped, five on a singular-matrix warning in the first Newton step of a trim run's operating
+point on the array without the select OR, and one (ss_cold) on a cell whose output conductance
+read -0.04 uS, below what reltol 1e-3 resolves. It is not fixed yet and now stands on the
+pending list with its reason (`doc/failures.md`), so the next run of the same circuit ends
+SIGNOFF OPEN at best. Only SIGNOFF PASS is signed off, so this release is not.
 
 | Row | Limit | Value | Worst corner | From | Bench |
 |---|---|---|---|---|---|
-| DLL span error (span) | within 3% | +0.26% to +0.80% | ff_cold | extracted array | tone |
-| Lock time (lock_time) | at most 100 cycles | 26 to 57 cycles | ss_cold, ss_hot | extracted array | tone |
-| Start span (dll_start) | at most 90% of T/2 | 35.7% to 75.7% | ss_cold | extracted array | tone |
-| Span ripple (dll_ripple) | at most 1% | 0.0003% | ss_hot | extracted array | tone |
-| Function at typical (function_typical, HD3) | at most -32 dBc | -55.2 dBc | tt | extracted array | tone |
-| Fundamental (amplitude) | 180 to 320 mV | 199.9 to 260.0 mV | ff_cold | extracted array | tone |
-| HD3 (hd3) | at most -32 dBc | -60.9 to -52.7 dBc | ff_cold | extracted array | tone |
-| HD2 (hd2) | at most -26 dBc | -57.7 to -52.0 dBc | ss_cold | extracted array | tone |
-| Supply current (supply_current) | at most 2.2 mA | 1.51 mA | tt | extracted array | tone |
-| HD3 stretch (hd3_typical_stretch) | at most -40 dBc | -55.2 dBc | tt | extracted array | tone |
-| HD2 stretch (hd2_typical_stretch) | at most -35 dBc | -54.7 dBc | tt | extracted array | tone |
-| Stage rise spread (stage_rise_mismatch, stretch) | sigma/mean at most 3% | 2.02% | tt, 1.62 V, 30 samples | extracted array | stage |
-| Stage fall spread (stage_fall_mismatch, stretch) | sigma/mean at most 3% | 3.46%, missed | tt, 1.62 V, 30 samples | extracted array | stage |
+| DLL span error (span) | within 3% | +0.49% to +0.91% | ff_cold | extracted array | tone |
+| Lock time (lock_time) | at most 100 cycles | 26 to 55 cycles | ss_hot | extracted array | tone |
+| Start span (dll_start) | at most 90% of T/2 | 34.9% to 74.2% | ss_cold | extracted array | tone |
+| Span ripple (dll_ripple) | at most 1% | 0.0035% | ss_hot | extracted array | tone |
+| Function at typical (function_typical, HD3) | at most -32 dBc | -54.9 dBc | tt | extracted array | tone |
+| Fundamental (amplitude) | 180 to 320 mV | 199.8 to 260.0 mV | ff_cold | extracted array | tone |
+| HD3 (hd3) | at most -32 dBc | -58.9 to -51.9 dBc | ff_cold | extracted array | tone |
+| HD2 (hd2) | at most -26 dBc | -57.4 to -52.3 dBc | ff_cold | extracted array | tone |
+| Supply current (supply_current) | at most 2.2 mA | 1.47 mA | tt | extracted array | tone |
+| HD3 stretch (hd3_typical_stretch) | at most -40 dBc | -54.9 dBc | tt | extracted array | tone |
+| HD2 stretch (hd2_typical_stretch) | at most -35 dBc | -55.5 dBc | tt | extracted array | tone |
+| Stage rise spread (stage_rise_mismatch, stretch) | sigma/mean at most 3% | 2.11% | tt, 1.62 V, 30 samples | schematic slices, array wire loads | stage |
+| Stage fall spread (stage_fall_mismatch, stretch) | sigma/mean at most 3% | 3.19%, missed | tt, 1.62 V, 30 samples | schematic slices, array wire loads | stage |
 | Cell current spread (cell_current_mismatch, stretch) | sigma/mean at most 1% | 0.76% | tt, 1.62 V, 30 samples | schematic | cell |
-| Array HD3 (array_hd3, array configuration) | at most -32 dBc | -67.1 to -61.7 dBc | ff_cold | extracted array | array |
-| HD3 yield (hd3_yield) | at least 99% of 1000 draws at -30 dBc | 100% in all ten samples | | model, sigmas from the extracted array | yield |
-| Model against transistors (model_hd3) | within 4 dB | -0.96 to +0.03 dB | ss_cold | model and extracted array | model |
+| HD3 yield (hd3_yield) | at least 99% of 1000 draws at -30 dBc | not measured (100% in the four runs that ended) | | model, sigmas from the extracted array | yield |
+| Model against transistors (model_hd3) | within 4 dB | +0.00 to +1.34 dB | ss_hot | model and extracted array | model |
+| Array HD3 (array_hd3, array configuration) | at most -32 dBc | -67.0 to -61.8 dBc | ff_cold | extracted array | array |
 | Controller testbench (logic_bench) | 0 failures | 0 | | RTL and model, Verilator | logic |
 | Reset test (logic_reset) | 0 unknown bits | 0 | | RTL, Icarus | logic |
 | Routing (flow_violations) | 0 violations | 0 | | OpenROAD, sky130hd | flow |
-| Slack at the flow's slow corner (flow_setup_slow, flow_hold_slow) | at least 0 | 3.31 ns setup, 0.60 ns hold | | OpenROAD, sky130hd, 5% derate | flow |
-| Slack at the flow's fast corner (flow_setup_fast, flow_hold_fast) | at least 0 | 6.48 ns setup, 0.09 ns hold | | OpenROAD, sky130hd, 5% derate | flow |
+| Slack at the flow's slow corner (flow_setup_slow, flow_hold_slow) | at least 0 | 2.10 ns setup, 0.30 ns hold | | OpenROAD, sky130hd, 5% derate | flow |
+| Slack at the flow's fast corner (flow_setup_fast, flow_hold_fast) | at least 0 | 6.08 ns setup, 0.11 ns hold | | OpenROAD, sky130hd, 5% derate | flow |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Value | Worst corner | From | Bench |
 |---|---|---|---|---|---|
-| Floor span (loop_floor_span) | 130% to 280% of T/2 | 168.0% to 214.8% | ss_hot, ss_cold | extracted array | loop |
-| Loop gain at lock (loop_gain) | at most 0.5 | 0.11 to 0.43 | ff_cold | extracted array | loop |
-| vc at lock (loop_headroom) | at most 1.27 V | 0.65 V to 0.93 V | ss_cold | extracted array | loop |
-| Dump node against vc (dump_tracking) | within 10 mV | 14.1 to 59.2 mV, missed, pending | ss_cold | extracted array | loop |
+| Floor span (loop_floor_span) | 130% to 280% of T/2 | 165.1% to 211.1% | ss_cold | extracted array | loop |
+| Loop gain at lock (loop_gain) | at most 0.5 | 0.12 to 0.44 | ff_cold | extracted array | loop |
+| vc at lock (loop_headroom) | at most 1.27 V | 0.65 V to 0.92 V | ss_cold | extracted array | loop |
+| Dump node against vc (dump_tracking) | within 10 mV | 13.5 to 58.9 mV, missed, pending | ss_cold | extracted array | loop |
 | Pump up against down (pump_match) | within 10% | 3.2% to 4.7% | ss_hot | schematic | charge_pump |
 | Detector and pump offset (detector_offset) | within 0.5% of T/2 | -0.44% to +0.21% | ss_cold | schematic, array wire loads | detector |
 | Cell current lost at 0.45 V (cell_headroom) | at most 5% | 0.2% to 2.8% | ss_hot | schematic | cell |
@@ -96,12 +103,14 @@ The project's own rows, from the same run:
 | Unselected cell's charge over half a period (unselected_charge) | at most 0.05 fC | 0.0017 to 0.0072 fC | ss_hot | schematic slices, array wire loads | pulse |
 | Cells' bias settling (bias_settle) | at most 100 ns | 46.0 to 57.8 ns | ss_hot | schematic | cell_timing |
 | Pump bias kick on deselection (loop_bias_kick) | at most 1% | 0.021% to 0.064% | ss_hot | schematic | cell_timing |
-| Differential fundamental (differential_amplitude) | 360 to 640 mV | 399.4 to 520.3 mV | ff_cold | extracted array | tone |
-| Differential HD3 (differential_hd3) | at most -32 dBc | -60.3 to -52.7 dBc | ff_cold | extracted array | tone |
-| Differential HD2 (differential_hd2) | at most -26 dBc | -70.5 to -58.5 dBc | ss_hot | extracted array | tone |
-| Tap time change, sine mask against every tap (tap_change, array configuration) | at most 1 ps | 0.04 to 0.11 ps | ff_hot | extracted array | array |
+| Differential fundamental (differential_amplitude) | 360 to 640 mV | 399.3 to 520.2 mV | ff_cold | extracted array | tone |
+| Differential HD3 (differential_hd3) | at most -32 dBc | -57.7 to -51.9 dBc | ff_cold | extracted array | tone |
+| Differential HD2 (differential_hd2) | at most -26 dBc | -71.3 to -58.4 dBc | ff_cold | extracted array | tone |
+| Tap time change, sine mask against every tap (tap_change, array configuration) | at most 1 ps | 0.011 to 0.036 ps | ss_hot | extracted array | array |
 | Tone left on out with no cell selected (off_fundamental, array configuration) | at most 0.5 mV | 0.052 to 0.087 mV | ff_hot | extracted array | array |
 | Tone left on out - outn with no cell selected (off_differential_fundamental, array configuration) | at most 0.5 mV | 0.080 to 0.141 mV | ff_cold | extracted array | array |
+
+The supply current at ff_hot is 1.64 mA, the most of the five corners.
 
 The pulse rows take each cell's pulse as its charge over a period over its full current, less
 its tap's high time (even) or low time (odd) read behind the gate's first inverter. That
@@ -109,49 +118,41 @@ inverter's threshold moves about 100 mV over the corners whatever its ratio, whi
 slow edges is worth up to 37 ps at the locked corners and 64 ps at sf; the pulse bench prints it
 apart, beside the receiver's and the line's shares and each pulse less T/2, because the duty
 corrector of the next release senses tap 0 behind the same inverter. What is left misses by up
-to 3.6 ps when hot and on ss_cold (design review, row 31). Against the aims of release 0.4, HD2
-now reads -52.0 dBc at worst (aim -48) and HD3 -55.2 dBc at tt (aim -56, the span still locks
-0.69% long there); the supply current rose from 1.37 mA to 1.51 mA at tt because every gate
-toggles. The stage's fall spread misses its stretch row, as in release 0.3.
+to 3.6 ps when hot and on ss_cold (design review, row 31). The span now locks 0.49% to 0.91%
+long, which the 25 ps step of release 0.4.1 had read 0.26% to 0.80%; the duty corrector of the
+next release is where that goes. The stage's fall spread misses its stretch row, as before.
 
-The array is 476 um by 38.9 um (18497 um2, `tap_array.area_um2` of the run) with 2518 fF of
-extracted wiring. It passes Magic's full DRC and the kit's KLayout deck, and netgen matches its
-1103 devices and 44 ports to `cells/tap_array.sp`. Magic gives each overlap dummy's two shorted
-ends the whole output net's diffusion area, so the extracted out and outn carry about 29 um2 of
-junction more than is drawn; this adds a little capacitance to the outputs in every
-extracted run.
+The array is 476 um by 38.9 um (18497 um2, `tap_array.area_um2` of the run) with about 2190 fF
+of extracted wiring capacitance. It passes Magic's full DRC and the kit's KLayout deck, and
+netgen matches its 917 devices (878 transistors, 31 MIM capacitors and the cells' resistors)
+and its ports to `cells/tap_array.sp`. Magic gives each overlap dummy's two shorted ends the
+whole output net's diffusion area, so the extracted out and outn carry about 29 um2 of junction
+more than is drawn; this adds a little capacitance to the outputs in every extracted run.
 
-The model bench measures the model's inputs at each corner with short decks (the extracted
-array's tap and gate times at its trimmed vc, one unit cell, the load, and the span error of a
-short locked loop of receiver, array, detector and pump), runs the model, and runs the whole
-circuit from the loop deck's lock state, failing unless its span drifts at most 0.05% of T/2
-over the 16 judged cycles. With the nand gone the model's HD3 agrees with the transistors within
-1 dB at every corner, where release 0.4 read 4.8 dB on ss_hot; the model still has no term for
-the pulses' remaining even and odd shares.
+The model bench measures the model's inputs at each corner in one ngspice session on the
+extracted array (its trim, the tap and gate edges, the step records with every fourth cell
+selected, and a locked loop of receiver, array, detector and pump), with the unit cell and the
+load in short decks of their own. The model now has a step term for each cell's on and off
+edges, the time from its on/onb crossing to the ideal step that carries the same charge into
+out (datasheet, "The model"); every edge term is measured. The bench starts the whole circuit
+from every node of the loop's last state with four start cycles, and fails before it prints if
+either span drifts or spans more than 0.05% of T/2 over its last 8 cycles or if the two spans
+differ by more than 0.05%. It runs the model a second time at the whole circuit's own span and
+duty, so the HD3 difference splits into input error and edge-term error:
 
-After that run the model gained a step term for each cell's on and off edges, the time from its
-on/onb crossing to the ideal step that carries the same charge into out, read at each corner
-from the current into out with every fourth cell selected (datasheet, "The model"). The model
-bench now runs the array's trim, its edge and step records and the locked loop in one ngspice
-session, starts the whole circuit from every node of the loop's last state with four start
-cycles, and judges both spans' drift and peak-to-peak and their agreement before it prints. One
-signoff sim run of the model bench at all five corners on 2 cores gave:
+| Corner | Model HD3 (dBc) | Transistors (dBc) | model_hd3 (dB) | Of it, span and duty (dB) | Loop against circuit span (% of T/2) | Processor time (s) |
+|---|---|---|---|---|---|---|
+| tt | -54.14 | -54.62 | +0.49 | +0.22 | +0.031 | 777 |
+| ss_cold | -57.80 | -58.25 | +0.46 | +0.11 | +0.009 | 815 |
+| ss_hot | -57.71 | -59.05 | +1.34 | -0.00 | -0.001 | 789 |
+| ff_cold | -51.92 | -51.92 | +0.00 | -0.01 | -0.001 | 793 |
+| ff_hot | -52.46 | -52.80 | +0.34 | -0.02 | -0.003 | 692 |
 
-| Corner | Model HD3 (dBc) | Transistors (dBc) | model_hd3 (dB) | Of it, span and duty (dB) | Processor time (s) |
-|---|---|---|---|---|---|
-| tt | -55.17 | -55.27 | +0.10 | -0.02 | 425 |
-| ss_cold | -61.67 | -61.73 | +0.06 | -0.05 | 446 |
-| ss_hot | -58.64 | -59.70 | +1.06 | -0.01 | 379 |
-| ff_cold | -52.59 | -52.70 | +0.11 | -0.01 | 492 |
-| ff_hot | -53.64 | -53.86 | +0.23 | -0.03 | 454 |
+The processor time is that of the bench's decks at each corner (`processor_time.txt` of its run
+folder); the 12.5 ps step of the loop and the whole circuit makes it about 13 minutes a corner.
 
-Every edge term is measured there. The processor time is that of the bench's decks, against 9
-to 13 minutes a corner in the clean-clone run, and the run took 21 minutes of wall time. The
-model's HD2 now reads within 5 dB of the transistors' at every corner (-58.9 against -54.7
-dBc at tt), where it read about 10 dB below them.
-
-In the clean-clone run the yield bench read the stage and cell spreads from one extracted array
-with its mismatch in each sample and drew 1000 model instances from them.
+The yield bench reads the stage and cell spreads from one extracted array with its mismatch in
+each sample, trims its line within 0.25% of T/2, and draws 1000 model instances from them.
 Six planted faults, each a patch that CI applies to a copy, were all caught in that run: the
 degeneration resistor ten times short (loop_gain), the charge pump's up switch ten times wide
 (detector_offset), the pump's current mirrored from the cells' bias (loop_bias_kick), the
@@ -170,7 +171,7 @@ path; `make test` needs every one of them, and network access to PyPI for `build
 
 ```
 make tone     # the whole circuit at typical with the extracted array, 130 cycles at 12.5 ps, about 21 minutes
-make test     # what CI runs: the Python, RTL and model tests, the array's GDS, then signoff run on both configurations, 58 minutes on 8 cores
+make test     # what CI runs: the Python, RTL and model tests, the array's GDS, then signoff run on both configurations, 150 minutes on 2 cores
 ```
 
 `make gds` writes `build/gds/tap_array.gds` from `layout/tap_array.py`, and `make blocks` runs
@@ -194,32 +195,38 @@ Magic, netgen, KLayout, Verilator, Icarus, Yosys, OpenROAD, OpenROAD-flow-script
 are present, and runs `make test`. On every exit, failed or not, it prints its wall time and the
 processor time of everything it ran.
 
-The clean-clone run named above took 58 minutes of wall time on 8 cores and 323
-processor-minutes. The ledger below is the wall time of each bench's run folders in that run;
-with no more runs than cores at most times, it is close to each bench's processor time:
+The clean-clone run named above ran on 2 cores (`taskset -c 0,1`) and took 150 minutes of wall
+time (8994 s) and 294 processor-minutes, and exited with status 2 (the top level's SIGNOFF FAIL), against the 100 minutes aimed at and CI's 120. The ledger
+below is the wall time of each bench's run folders in that run; with never more runs than the
+2 cores, it is each bench's processor time:
 
 | Bench | Runs | Minutes (sum of run folders' wall time) |
 |---|---|---|
-| tone | 5 | 130.3 |
-| model | 5 | 64.7 |
-| array | 5 | 30.3 |
-| yield | 10 | 27.3 |
-| stage | 30 | 20.6 |
-| loop | 5 | 12.0 |
-| pulse | 5 | 6.4 |
-| detector | 5 | 3.0 |
-| flow | 1 | 1.8 |
+| tone (12.5 ps step) | 5 | 120.8 |
+| model | 5 | 64.6 |
+| yield | 10 | 47.1 |
+| array | 5 | 14.7 |
+| loop | 5 | 7.2 |
+| pulse | 5 | 4.1 |
+| detector | 5 | 3.1 |
+| flow | 1 | 2.9 |
+| stage | 30 | 2.1 |
 | cell_timing | 5 | 1.5 |
-| cell, charge_pump, logic | 41 | 0.7 |
-| sum | | 298.6 |
+| cell, charge_pump, logic | 41 | 0.9 |
+| sum | | 268.9 |
 
-The faults' reruns (592 s of wall time in the top level's configuration, 8 s in the array's),
-the builds and the tests come on top.
-
-No run under `taskset -c 0,1` was made for this release. At 323 processor-minutes the work
-cannot finish on 2 cores within CI's 120 minutes (the five tone runs alone take three rounds of
-about 23 minutes); the tone runs, the model bench and the stage and yield benches hold it up.
-CI is planned as a 2-core schedule from the next release on.
+The faults' reruns, the builds, DRC, LVS, extraction and the tests come on top (the setup and
+the array's configuration took 12 minutes of wall time before the top level's runs began).
+The tone runs went first, two at a time, and took three rounds (09:07 to 10:24, 77 minutes).
+What holds the run up: the tone at 12.5 ps (19.5 to 35 minutes a run, where 25 ps had taken
+about 16 at tt on the cut netlist), the model bench's loop and whole circuit at the same step
+(13 minutes a corner), and the yield bench, whose cell operating points on ss_cold fell back to
+source stepping on every cell (15 and 8.5 minutes for its two ss_cold runs, 1 to 2 minutes
+elsewhere). The device cuts of this release (1318 to 1058 transistors in the tone netlist), the
+trims from a first guess, the short stage line and the model bench's single session took
+about 130 processor-minutes out, and the 12.5 ps step put most of it back. Meeting 100 minutes
+on 2 cores at 12.5 ps needs the tone itself cheaper, for example a leaner detector and
+receiver, or the model bench's whole circuit shortened further.
 
 ## Pins
 

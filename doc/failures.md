@@ -399,3 +399,15 @@ started at the array's trim, 4 mV above its vc at lock, and on ss_hot it removes
 Fix: the loop run starts at a vc near lock, from a table keyed on supply and temperature. On
 ss_hot its span then varied 0.004% over the same cycles (one signoff sim run of the model
 bench at ss_hot).
+
+## Yield runs stopped on the array without the select OR
+In the clean-clone run of 9bc463f six of the yield bench's ten runs stopped. Five printed
+"singular matrix: check node xarray.xs29_xgate_xshape_b" in the first Newton step of a trim
+run's operating point (ss_hot, ff_cold, ff_hot), which ngspice survives but the bench counts as
+a failed run. One (ss_cold) read a cell whose current fell by 2.2 nA when out rose by 50 mV, a
+negative output conductance that the model refuses; 2 nA in a 40 uA branch is below what
+reltol 1e-3 resolves. The ss_cold cell points also fell back to source stepping on every cell.
+Fix: none yet, and hd3_yield is on the pending list. Going straight to gmin stepping
+(`option noopiter`, as the load deck does) still printed the warning on both ss_hot samples
+(`signoff sim` of the yield bench). Running the cell points at reltol 1e-6 was started for the
+ss_cold sample and not run to its end.
