@@ -50,7 +50,7 @@ at 1.98 V, each at -40 C and 125 C with the passives at the matching extreme. Wo
 the five corners unless the row is at typical only. The tone bench runs at a 12.5 ps maximum
 step from this release, so its spans read 0.1% to 0.3% longer than release 0.4.1's 25 ps
 figures and its HD3 up to 3 dB worse (`doc/runs.md`, "Time step of the tone bench"). Later
-commits change only documents.
+commits change only documents and the pending list.
 
 That run ended SIGNOFF PASS on the array's configuration and SIGNOFF FAIL on the top level's.
 Besides the three rows on the pending list (pulse_even, pulse_odd and dump_tracking, each with
