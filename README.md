@@ -48,7 +48,7 @@ every block is drawn. The pulse and stage benches run schematic slices with the 
 slice 16 of the extracted array. Typical is tt, 1.8 V, 27 C. The corners are ss at 1.62 V and ff
 at 1.98 V, each at -40 C and 125 C with the passives at the matching extreme. Worst figure over
 the five corners unless the row is at typical only. The tone bench runs at a 12.5 ps maximum
-step from this release, so its spans read 0.1% to 0.3% longer than release 0.4.1's 25 ps
+step from this release, so its spans read up to 0.3% longer than release 0.4.1's 25 ps
 figures and its HD3 up to 3 dB worse (`doc/runs.md`, "Time step of the tone bench"). Later
 commits change only documents and the pending list.
 
