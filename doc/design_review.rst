@@ -20,7 +20,7 @@ the figures quoted come from the schematic in the sign-off run of this release.
      - With 5 uA into 1 pF the loop removes only 1% to 5% of the span error per cycle on ff_cold
        and needs 82 to 113 cycles to lock.
      - serious
-     - 20 uA into 1 pF of cap_mim_m3_1. The loop bench reads K at lock of 0.17 to 0.48 over the
+     - 20 uA into 1 pF of cap_mim_m3_1. The loop bench reads K at lock of 0.12 to 0.44 (release 0.4.2) over the
        corners. K at the start is below 0.002 because the span is flat near vc = vdd, so the loop
        first slews vc down with full-width down pulses (about 50 mV a cycle) and then settles.
      - rows lock_time and dll_ripple (tone), loop_gain (loop bench, K at lock at most 0.5)
@@ -92,7 +92,7 @@ the figures quoted come from the schematic in the sign-off run of this release.
        thresholds, and a floor of 145% on ff_cold could become 310% on ss_cold.
      - serious
      - The floor current is mirrored from the 20 uA reference, since release 0.4 from the
-       loop's own branch at ``iref`` (row 27). The loop bench reads 174% to 220% over the five
+       loop's own branch at ``iref`` (row 27). The loop bench reads 165% to 211% (release 0.4.2) over the five
        corners.
      - row loop_floor_span at every corner; the clock-stop run at tt (the slow corners are listed
        in ``signoff/pending``)
@@ -256,8 +256,8 @@ on the extracted array unless the row says schematic.
        and is caught only by rerunning the whole circuit at five corners.
      - moderate
      - The model fault is a slip in the pump's steering: the up switch drawn at w=20 for w=2.
-       It moves the span error that the model takes in, and the detector bench reads 0.9% to
-       2.9% of T/2 with it, outside the 1% row at four corners.
+       It moves the span error that the model takes in, and the detector bench reads 0.64% to
+       2.06% of T/2 with it in release 0.4.2, outside the 0.5% row at every corner.
      - fault wide_up_switch, row detector_offset at five corners
    * - 2.5
      - A sign error in y(n), as the logic fault, changes no mask, because every mask is
