@@ -67,8 +67,9 @@ the figures quoted come from the schematic in the sign-off run of this release.
      - An input duty of 48% gives a 4% span error and HD2 of -32 dBc.
      - moderate
      - None in the circuit yet: the span follows the high time of tap 0 by design. The clock
-       duty run of release 0.3 read a span error of -3.35% at 48% and +4.54% at 52%, and the
-       span row holds from about 48.2% to 51.3%. Release 0.4.3 adds a duty-cycle corrector.
+       duty run of release 0.3 read a span error of -3.35% at 48% and +4.54% at 52%. With
+       release 0.4.2's spans at 50% (+0.49% to +0.91%) the span row holds from about 48.1% to
+       51.0%, and fails at 51.3%. Release 0.4.3 adds a duty-cycle corrector.
      - the clock duty run in ``doc/runs.md`` (release 0.3)
    * - 9
      - Random rise and fall errors walk the duty of each tap away from 50%.

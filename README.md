@@ -234,7 +234,7 @@ receiver, or the model bench's whole circuit shortened further.
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | clk | in | 100 MHz square clock, 50% duty (the span follows the high time) |
-| iref | in | 20 uA reference current, sunk to vss inside |
+| iref | in | 20 uA reference current, sunk to vss inside. Every figure holds at 20 uA; the fundamental follows iref in proportion, so at ff_cold an iref 10% low (18 uA) fails the amplitude row |
 | rst | in | high for at least two cycles after power-up; pulls vc to vdd and holds the starving rails at full current |
 | sel[31:0] | in | static, one select a unit cell: the tap mask (0x0B77DDA0 for the sine), or every bit high for the triangle |
 | out | out | tone, about 270 mV below vdd on average, into the 1 pF receiver input |

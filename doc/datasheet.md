@@ -15,7 +15,7 @@ pump into a 1 pF MIM capacitor, whose voltage vc sets the starving currents of e
 reset vc is pulled to vdd, the shortest delay, so the loop always approaches the lock from the
 short side and can't lock on a multiple of the period. The delay line, its tap gates, unit
 cells and tap buffers are drawn as one matched array of 33 slices between two dummy stages
-(385 um by 36 um). Only slices 0 and 32 drive the detector, so only they carry a whole tap
+(476 um by 38.9 um). Only slices 0 and 32 drive the detector, so only they carry a whole tap
 buffer. Every other slice carries the buffer's input stage with a MIM capacitor in place of
 its output stage, so every tap sees the same load.
 
@@ -32,7 +32,7 @@ taken at unless it says otherwise.
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V, -40 C to 125 C |
 | clk | in | 100 MHz square clock, 50% duty, through 50 ohm with 100 ps edges in the benches |
-| iref | in | 20 uA reference current, sunk to vss inside |
+| iref | in | 20 uA reference current, sunk to vss inside. Every figure holds at 20 uA; the fundamental follows iref in proportion, so at ff_cold an iref 10% low (18 uA) fails the amplitude row |
 | rst | in | high for at least two clock cycles after power-up |
 | sel[31:0] | in | one select a unit cell, from the controller's sel |
 | out | out | the tone, about 270 mV below vdd on average, into the 1 pF receiver input |
@@ -193,11 +193,15 @@ so the array's own mismatch counts twice, and it takes the span error at the spa
 
 ## Input conditions
 
-The loop locks the span to tap 0's high time, so the clock's duty sets the span error. At tt on
-the extracted array a 48% clock gave a span error of -3.35% with HD3 of -44.7 dBc and HD2 of
--34.6 dBc, and a 52% clock +4.54%, -38.7 dBc and -31.5 dBc. The span row holds for a clock duty
-from about 48.2% to 51.3%. The tone's HD3 and HD2 rows hold from 47% to 54% in the model at
-every corner.
+The loop locks the span to tap 0's high time, so the clock's duty sets the span error. The
+clock duty run of release 0.3 (tt, that release's extracted array, 25 ps step, `doc/runs.md`)
+read a span error of -3.35% with HD3 of -44.7 dBc and HD2 of -34.6 dBc at a 48% clock, and
++4.54%, -38.7 dBc and -31.5 dBc at 52%: 1.85% of span for each 1% of duty on the short side
+and 2.1% on the long side. With those slopes and this release's spans at 50% duty (+0.49% to
++0.91%, the longest at ff_cold, in the clean-clone run of commit 9bc463f), the span row holds
+for a clock duty from about 48.1% to 51.0%. At 51.3% the span row fails. In release 0.3's
+model the tone's HD3 and HD2 rows held from 47% to 54% at every corner. The table below is
+release 0.3's model records (`make records`, `doc/runs.md`).
 
 | Span error | HD3 at tt (model) | Worst HD3 over the corners (model) |
 |---|---|---|
@@ -211,10 +215,14 @@ every corner.
 
 ## Amplitude settings
 
-The controller's package gives one mask for each setting N from 9 to 19 (`make records`, model
-at the model bench's parameters for each corner, before mismatch). HD5 is given beside HD3,
-because the amplitude of least HD3 can leave HD5 high. The fundamental stays within the
-amplitude row's 180 mV to 320 mV at every corner for N = 15 and for N = 17 to 19.
+The controller's package gives one mask for each setting N from 9 to 19. The table is release
+0.3's model records (`make records`, model at the parameters that the model bench measured
+at each corner in release 0.3's sign-off run, before mismatch). HD5 is given beside HD3,
+because the amplitude of least HD3 can leave HD5 high. The amplitude row is judged at N = 17,
+199.8 mV to 260.0 mV in the clean-clone run of commit 9bc463f. Scaled from those figures by
+the table's ratios between settings, N = 18 and 19 also stay within the row's 180 mV to
+320 mV at every corner. N = 15 fails the amplitude row at ff_cold, and so does every setting
+below it.
 
 | N | Mask | Fundamental at tt | Fundamental over corners | HD3 at tt | Worst HD3 | HD5 at tt | Worst HD5 |
 |---|---|---|---|---|---|---|---|
@@ -265,17 +273,22 @@ noise.
 
 ## Area and supply
 
-The drawn array is 385 um by 36 um (13999 um2). The supply current at tt in sine mode is
-1.11 mA, and 1.75 mA in triangle mode, not counting the 20 uA reference.
+The drawn array is 476 um by 38.9 um (18497 um2). The supply current in sine mode is 1.47 mA
+at tt and 1.64 mA at ff_hot, the most of the five corners, not counting the 20 uA reference
+(clean-clone run of commit 9bc463f, whole circuit with the extracted array). Triangle mode,
+with every select high, draws more; no recorded run of this release's circuit measured it,
+so its current is not given here.
 
 ![The drawn tap array, whole and its left end](tap_array_layout.png)
 
 ## Sign-off run
 
-Every figure on this page that names a sign-off bench (tone, stage, cell, array, model, yield,
-logic, flow) comes from one clean-clone run of `.ci/run` on commit 5e5b69d, in which
-`signoff run signoff/tap_array.toml` and `signoff run signoff/maksin.toml` both ended SIGNOFF
-PASS. The model records, the jitter estimate and the runs under "Other runs" were made outside
-CI with the commands named, and `doc/runs.md` keeps their tables. The curves were drawn by
-`tools/plot_datasheet.py` (tone and corners) and `tools/model_records.py` (model) from the
-records of that run.
+The figures that name the clean-clone run of commit 9bc463f are release 0.4.2's, from the run
+that the README names (SIGNOFF PASS on the array's configuration, SIGNOFF FAIL on the top
+level's). Every other figure on this page that names a sign-off bench (tone, stage, cell,
+array, model, yield, logic, flow) is release 0.3's and comes from one clean-clone run of
+`.ci/run` on commit 5e5b69d, in which `signoff run signoff/tap_array.toml` and
+`signoff run signoff/maksin.toml` both ended SIGNOFF PASS. The model records, the jitter
+estimate and the runs under "Other runs" were made outside CI with the commands named, and
+`doc/runs.md` keeps their tables. The curves were drawn by `tools/plot_datasheet.py` (tone and
+corners) and `tools/model_records.py` (model) from the records of the run on commit 5e5b69d.
